@@ -44,7 +44,8 @@ The crossings run outside CI with ``make crossings`` (configuration
 DC gain come from the loop bench at G = 1 (code 0) and G = 2 (code 3), the
 offset from the offset bench at IN 0.4 V, the function error is the worst
 over IN 0.2, 0.4 and 0.6 V at every gain code after a supply ramp, and the
-start-up time is counted from the end of a 1 us or 1 ms supply ramp.
+start-up time is counted from the end of a 1 us or 1 ms supply ramp (0 when
+the output is already within 1% of 0.8 V as the ramp ends).
 
 A miss is either mended in the circuit, with the case then kept as a project
 row in the sign-off configuration, or listed in the pending list with its
