@@ -24,8 +24,8 @@ Operating points
 
 Every device that works in saturation must keep its drain-source voltage at
 least {limit} mV above its saturation voltage (RIBA architecture, section
-Budgets). The margin is |VDS| - |VDsat| as ngspice reports them for the kit's
-BSIM4 models. It is read from the operating point of the whole circuit
+Budgets). The margin is ``|VDS| - |VDsat|`` as ngspice reports them for the
+kit's BSIM4 models. It is read from the operating point of the whole circuit
 (``bench/headroom.sp``, EN high, 20 kOhm load) at every crossing of
 ``runs/crossings.toml``, which include ss_cold (``ss_rchigh_m10_1v62``) and
 ff_hot (``ff_rclow_110_1v98``), with IN at 0.2 and 0.6 V at G = 1 and G = 2.
