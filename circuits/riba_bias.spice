@@ -17,11 +17,12 @@ XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 nf=1 ad=3.915 as=3.915 p
 
 * vbnc, a dense diode sets the fold nodes about 0.25 V up
 XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMN2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 10 uA per square
+XMN2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 uA per square
 
 * vbpc, a dense lvt diode leaves about 0.5 V across xm7
 XMN3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58
-XMP5 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 20 uA per square
+XMP5 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per square
+XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.69 l=170
 
 * start-up, off once vbn rises
 XMS1 SX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

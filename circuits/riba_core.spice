@@ -11,26 +11,43 @@ XM3 FA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=10 ad=43.5 as=52.2 pd=30
 XM4 NB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
 
 * cascodes, xm6 is the current buffer gmb
-XM5 NM VBNC FA VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ 90 uA in weak inversion, gmb near 9 gm1
-XM6 N1 VBNC NB VSS sky130_fd_pr__nfet_01v8 w=300 l=1 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
+XM5 NM VBNC FA VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ 90 uA in weak inversion; short, for less gate capacitance on nb
+XM6 N1 VBNC NB VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5
 
 * wide-swing load mirror
 XM7A PA NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ 6 uA per square lowers its offset weight
 XM7B PB NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
-XM8A NM VBPC PA VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=8 ad=26.1 as=32.62 pd=182.3 ps=227.9 $ long, so pb tracks pa although n1 sits 0.3 V below nm
-XM8B N1 VBPC PB VDD sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=8 ad=26.1 as=32.62 pd=182.3 ps=227.9
+XM8A NM VBPC PA VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ long, so pb tracks pa although n1 sits 0.3 V below nm
+XM8B N1 VBPC PB VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2
 
 * gma path
-XM15 NA N1 VSS VSS sky130_fd_pr__nfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 $ 0.8x xm9, so 20 uA
-XM16 NA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 8 uA
-XM17 NA NA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the other 12 uA, sets ra for an a_ac near 4
+* ra is a resistor, not a diode: a diode on na turns off whenever cm2 pulls na up, and the
+* ac-boosting gain then jumps, which kept a large step at 100 and 220 pF in a limit cycle
+XM15 NA N1 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=1 nf=1 ad=4.176 as=4.176 pd=29.38 ps=29.38 $ 0.8x xm9, so 20 uA
+XRA NA VDD VSS sky130_fd_pr__res_high_po w=1.41 l=26 $ 6.5 kohm, a_ac near 3.5
 
-* compensation
-XCM1 NB OUT sky130_fd_pr__cap_mim_m3_1 w=66 l=66
-XCM2 N2 NA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* cm1, six units
+XCM1A NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM1B NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM1C NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM1D NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM1E NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM1F NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+
+* cm2, six units, bottom plate on na
+XCM2A N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM2B N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM2C N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM2D N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM2E N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
+XCM2F N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
 * wire estimates
 CW1 N1 VSS 20f
 CW2 NB VSS 20f
 CW3 NM VSS 20f
+
+* mim bottom plates to substrate, 12 aF/um2 and 41 aF/um over six units
+CP1 OUT VSS 87f
+CP2 NA VSS 87f
 .ends
