@@ -1,10 +1,10 @@
-* riba enable, en low with the supply steady, then en rising at 20 us
+* riba enable, en low with the supply steady, then en rising
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
-.param vdd=1.8 cload=500p
+.param vdd=1.8 cload=500p en_time=20u
 
 VDD VDD 0 {vdd}
-VEN ENSRC 0 pwl(0 0 20u 0 20.01u {vdd})
+VEN ENSRC 0 pwl(0 0 {en_time} 0 {en_time + 10n} {vdd})
 REN ENSRC EN 1k
 RG0 VDD G0 1k
 RG1 VDD G1 1k
@@ -16,14 +16,27 @@ CL OUT 0 {cload}
 
 .control
 save v(out) i(vdd)
-tran 10n 60u 0 200n
+
+* en low
+tran 10n 20u 0 200n
 meas tran supply_off avg i(vdd) from=10u to=20u
 meas tran out_off max v(out) from=10u to=20u
 let off_ua = -1e6*supply_off
 let off_out_mv = 1000*abs(out_off)
 print off_ua off_out_mv
+
+* en rising, rerun from the same en-low operating point so that only the judged part takes 0.5 ns steps
+alterparam en_time = 1u
+reset
+tran 0.5n 41u 0 0.5n
 let error = abs(v(out) - 0.8)
-meas tran band_entry when error=0.008 cross=last from=20u to=60u
-let on_us = (band_entry - 20u)*1e6
+meas tran band_entry when error=0.008 cross=last from=1u to=41u
+let on_us = (band_entry - 1u)*1e6
 print on_us
+
+let target = 0.8
+let peak_start = 1u
+let peak_end = 41u
+.include peak.inc
+print peak_pct
 .endc

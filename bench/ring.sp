@@ -10,7 +10,7 @@ VIN SRC 0 pwl(0 0.4 5u 0.4 5.01u 0.44)
 * a 5% band of the step, so that only ringing that lasts is counted
 .control
 save v(out)
-tran 2n 10u 0 20n
+tran 0.5n 10u 0 0.5n
 meas tran start_level find v(out) at=4.99u
 meas tran end_level find v(out) at=9.99u
 let band = 0.05*abs(end_level - start_level)

@@ -9,7 +9,7 @@ VIN SRC 0 pwl(0 0.3 5u 0.3 5.01u 0.5 10u 0.5 10.01u 0.3)
 
 .control
 save v(out)
-tran 2n 15u
+tran 0.5n 15u 0 0.5n
 let band = 0.004
 let window_start = 5u
 let window_end = 9.99u

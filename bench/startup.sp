@@ -17,24 +17,34 @@ CL OUT 0 {cload}
 VRAMP RAMP 0 {tramp}
 RRAMP RAMP 0 1k
 
+* a 0.5 ns limit over a 1 ms ramp would take hours, so a long ramp steps coarsely until 0.5 us before its end
+* and then lands on pulse corners 0.75 ns apart, which keeps every step under 0.5 ns (checked below)
+VTRAIN TRAIN 0 pulse(0 1 {tramp > 100u ? tramp - 0.5u : 1} 0.75n 0.75n 0.75n 3n)
+RTRAIN TRAIN 0 1k
+
 * out is judged against 0.8 V itself, so a circuit that never starts can't pass by settling at 0 V
 .control
 save v(out) v(ramp)
 op
 let ramp_end = v(ramp)
-let stop_time = ramp_end + 40u
-let max_step = ramp_end/20
-if max_step > 1u
+let stop_time = ramp_end + 25u
+let max_step = 0.5n
+if ramp_end > 100u
   let max_step = 1u
 end
 tran 10n $&stop_time 0 $&max_step
 let ramp_end = op1.ramp_end
 let stop_time = op1.stop_time
+
+let fine_start = ramp_end
+.include steps.inc
+
 let error = abs(v(out) - 0.8)
 meas tran worst_after max error from=$&ramp_end to=$&stop_time
 meas tran last_level find v(out) at=$&stop_time
 let final_error_pct = 100*abs(last_level/0.8 - 1)
 print final_error_pct
+
 if worst_after < 0.008
   let start_us = 0
 else
@@ -42,4 +52,10 @@ else
   let start_us = (band_entry - ramp_end)*1e6
 end
 print start_us
+
+let target = 0.8
+let peak_start = ramp_end
+let peak_end = stop_time
+.include peak.inc
+print peak_pct
 .endc

@@ -20,6 +20,31 @@ def run_ngspice(deck):
     return figures, log
 
 
+def printed(log, name):
+    """Every value printed under a name, in order."""
+    return [float(value) for value in re.findall(rf"(?m)^{name}\s*=\s*([-+0-9.eE]+)\s*$", log)]
+
+
+def band_pass_crossing():
+    """Last fall through 0 dB, and its phase margin, of the band-pass loop in margin_band_pass.sp."""
+    high = 1 / (2 * math.pi * 1e3 * 159.155e-9)
+    first = 1 / (2 * math.pi * 1e6 * 1.59155e-12)
+    second = 1 / (2 * math.pi * 1e3 * 5.30516e-12)
+
+    def loop(frequency):
+        s = 1j * frequency
+        return 1000 * (s / high) / (1 + s / high) / ((1 + s / first) * (1 + s / second))
+
+    low, top = 1e6, 1e9
+    for _ in range(100):
+        middle = math.sqrt(low * top)
+        if abs(loop(middle)) > 1:
+            low = middle
+        else:
+            top = middle
+    return low, 180 + math.degrees(math.atan2(loop(low).imag, loop(low).real))
+
+
 def second_order_settling(q, f0, band):
     """Last time the unit step response of a second-order low-pass lies outside the band."""
     zeta = 1 / (2 * q)
@@ -58,6 +83,78 @@ class Settling(unittest.TestCase):
         figures, _ = run_ngspice("settling_overshoot.sp")
         expected = second_order_settling(2, 1e6, 0.01) * 1e6
         self.assertAlmostEqual(figures["settle_us"], expected, delta=0.03)
+
+
+class Recovery(unittest.TestCase):
+
+    def setUp(self):
+        _, self.log = run_ngspice("recovery_events.sp")
+        self.settle = printed(self.log, "settle_us")
+        self.tail = printed(self.log, "tail_mv")
+
+    def test_one_value_per_event(self):
+        self.assertEqual(len(self.settle), 5, self.log)
+        self.assertEqual(len(self.tail), 5, self.log)
+
+    def test_rise_and_dip_back_to_the_target(self):
+        self.assertAlmostEqual(self.settle[0], 0.5 * math.log(50 / 8), delta=0.005)
+        self.assertAlmostEqual(self.settle[1], 0.25 * math.log(30 / 8), delta=0.005)
+
+    def test_level_off_the_target_never_settles(self):
+        self.assertAlmostEqual(self.settle[2], 4.99, delta=0.001)
+
+    def test_lasting_cycle_reads_near_the_window_end(self):
+        self.assertGreater(self.settle[3], 4.95)
+        self.assertLessEqual(self.settle[3], 4.99)
+        self.assertAlmostEqual(self.tail[3], 20.0, delta=0.05)
+
+    def test_quiet_event_reads_zero(self):
+        self.assertEqual(self.settle[4], 0)
+
+    def test_tail_of_decayed_events(self):
+        self.assertAlmostEqual(self.tail[0], 50 * (math.exp(-7.98) - math.exp(-9.98)), delta=0.002)
+        self.assertLess(self.tail[1], 0.001)
+        self.assertLess(self.tail[2], 0.001)
+        self.assertLess(self.tail[4], 0.001)
+
+
+class Margin(unittest.TestCase):
+
+    def test_band_pass_takes_the_falling_crossing(self):
+        figures, log = run_ngspice("margin_band_pass.sp")
+        crossing, margin = band_pass_crossing()
+        self.assertAlmostEqual(figures["ugf_mhz"] / (crossing / 1e6), 1.0, delta=0.01, msg=log)
+        self.assertAlmostEqual(figures["pm_deg"], margin, delta=0.5)
+
+    def test_no_crossing_fails(self):
+        figures, log = run_ngspice("margin_no_crossing.sp")
+        self.assertNotIn("pm_deg", figures)
+        self.assertNotIn("ugf_mhz", figures)
+        self.assertRegex(log, r"Error: loop gain never reaches 0 dB")
+
+
+class Peak(unittest.TestCase):
+
+    def test_overshoot_and_a_level_below_the_target(self):
+        _, log = run_ngspice("peak_overshoot.sp")
+        peaks = printed(log, "peak_pct")
+        self.assertEqual(len(peaks), 2, log)
+        zeta = 1 / (2 * 2)
+        self.assertAlmostEqual(peaks[0], 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta * zeta)), delta=0.05)
+        self.assertAlmostEqual(peaks[1], -5.0, delta=0.001)
+
+
+class Steps(unittest.TestCase):
+
+    def test_pulse_corners_hold_the_step(self):
+        figures, log = run_ngspice("steps_train.sp")
+        self.assertLessEqual(figures["coarsest"], 0.5e-9, log)
+        self.assertGreater(figures["coarsest"], 0.2e-9)
+
+    def test_coarse_run_fails(self):
+        figures, log = run_ngspice("steps_coarse.sp")
+        self.assertNotIn("coarsest", figures)
+        self.assertRegex(log, r"Error: time step of 1E-06 s")
 
 
 if __name__ == "__main__":
