@@ -41,7 +41,7 @@ let fine_start = ramp_end
 
 let error = abs(v(out) - 0.8)
 meas tran worst_after max error from=$&ramp_end to=$&stop_time
-meas tran last_level find v(out) at=$&stop_time
+let last_level = v(out)[length(v(out)) - 1]
 let final_error_pct = 100*abs(last_level/0.8 - 1)
 print final_error_pct
 
