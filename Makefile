@@ -3,7 +3,7 @@ CORNER ?= tt
 BENCH ?= function
 CROSSINGS := ss_cold_high_supply,ff_hot_low_supply,ss_passives_low,ff_passives_high
 
-.PHONY: function sim test signoff crossings lock clean
+.PHONY: function sim test layout picture signoff crossings lock clean
 
 function:
 	signoff sim $(CONFIG) function --corner tt
@@ -14,7 +14,16 @@ sim:
 test:
 	python3 -m unittest discover -s tests -v
 
-signoff:
+# magic exits 0 after a script error, so the gds is only there when the script ran to its end
+layout:
+	rm -f build/layout/riba_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/riba_core.tcl </dev/null
+	test -s build/layout/riba_core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/riba_core.gds layout/riba_core.png
+
+signoff: layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 crossings:

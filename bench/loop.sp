@@ -1,5 +1,11 @@
 * riba loop gain, probe between out and the divider
 .include ../circuits/riba_amp.spice
+.include ../circuits/riba_bias.spice
+.include ../circuits/riba_core.spice
+.include ../circuits/riba_stage2.spice
+.include ../circuits/riba_output.spice
+.include ../circuits/riba_divider.spice
+.include ../circuits/riba_decode.spice
 .param vdd=1.8 vin=0.4 cload=500p gcode=0
 
 .include drive.inc

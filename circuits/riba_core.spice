@@ -26,11 +26,16 @@ XM16 NA VBP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.
 XM17 NA NA VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ takes the other 12 uA, sets ra for an a_ac near 4
 
 * compensation
-XCM1 NB OUT sky130_fd_pr__cap_mim_m3_1 w=66 l=66
-XCM2 N2 NA sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-
-* wire estimates
-CW1 N1 VSS 20f
-CW2 NB VSS 20f
-CW3 NM VSS 20f
+XCM1A NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27 $ six units as drawn, the generator stops at 30 um
+XCM1B NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCM1C NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCM1D NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCM1E NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCM1F NB OUT sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+XCM2A N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5 $ bottom plate on na, the low-impedance node
+XCM2B N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCM2C N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCM2D N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCM2E N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCM2F N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 .ends

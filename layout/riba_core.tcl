@@ -1,0 +1,273 @@
+# finger width, length and finger count of each device
+set tail           {15 2 4}
+set input_pair     {30 3 10}
+set sink           {30 8 10}
+set cascode        {30 1 10}
+set mirror         {16 8 8}
+set mirror_cascode {22.5 2 8}
+set gma_sink       {6.4 1 1}
+set gma_source     {8 2 2}
+set gma_load       {8 0.5 1}
+
+# mim unit side and unit count
+set cm1 {27 6}
+set cm2 {28.5 6}
+
+set ports {VDD VSS INP INN OUT N1 N2 VBP VBPC VBNC VBN}
+set nets [concat $ports {TAIL FA NB NM PA PB NA}]
+set pitch 1.2
+set trunk_pitch 2.4
+
+file mkdir build/layout
+load riba_core -silent
+units microns
+set buses {}
+set bars {}
+
+proc at {x} { format %.3f [expr {round($x * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [at $x1] [at $y1] [at $x2] [at $y2]
+    paint $layer
+}
+
+proc via {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc place {x y args} {
+    global cells
+    if {![info exists cells($args)]} {
+        box values 0 0 0 0
+        magic::gencell [lindex $args 0] scratch {*}[lrange $args 1 end]
+        select cell scratch
+        set cells($args) [instance list celldef]
+        delete
+    }
+    getcell $cells($args) child 0 0 parent [at $x] [at $y]
+}
+
+proc indices {list} {
+    set result {}
+    for {set i 0} {$i < [llength $list]} {incr i} { lappend result $i }
+    return $result
+}
+
+# row of one-finger devices {model w l gate left right}, gates to m2 buses
+# above and sources and drains to m2 buses below; returns its top and right
+proc row {x y fingers} {
+    global pitch buses
+    set gates {}
+    set channels {}
+    set height 0
+    foreach finger $fingers {
+        lassign $finger model w l gate left right
+        if {$model eq "gap"} continue
+        if {$gate ni $gates} { lappend gates $gate }
+        foreach net [list $left $right] { if {$net ni $channels} { lappend channels $net } }
+        set height [expr {max($height, $w)}]
+    }
+    set bottom [expr {$y + [llength $channels] * $pitch + 1.5}]
+    set top [expr {$bottom + $height + 1.5}]
+    foreach net $channels i [indices $channels] {
+        lappend buses [list $net [expr {$y + 0.5 + $i * $pitch}] $x]
+    }
+    foreach net $gates i [indices $gates] {
+        lappend buses [list $net [expr {$top + 0.5 + $i * $pitch}] $x]
+    }
+
+    set last_tap $x
+    foreach finger [concat $fingers tap] {
+        lassign $finger model w l gate left right
+        if {$model eq "tap" || ($model ne "gap" && $x + $l + 1.08 - $last_tap > 24)} {
+            tap [expr {$x + 1}] $bottom [expr {$bottom + $height}]
+            set x [expr {$x + 2}]
+            set last_tap $x
+        }
+        if {$model in {gap tap}} {
+            set x [expr {$x + 2}]
+            continue
+        }
+        set cx [expr {$x + $l / 2.0 + 0.54}]
+        set cy [expr {$bottom + $w / 2.0 + 0.2}]
+        place $cx $cy sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1
+
+        set bus [expr {$top + 0.5 + [lsearch $gates $gate] * $pitch}]
+        rect m1 [expr {$cx - 0.18}] [expr {$cy + $w / 2.0 + 0.05}] [expr {$cx + 0.18}] [expr {$bus + 0.25}]
+        via via1 $cx $bus 0.26
+        foreach net [list $left $right] side {-1 1} {
+            set sx [expr {$cx + $side * ($l / 2.0 + 0.145)}]
+            set bus [expr {$y + 0.5 + [lsearch $channels $net] * $pitch}]
+            rect m1 [expr {$sx - 0.18}] [expr {$bus - 0.25}] [expr {$sx + 0.18}] [expr {$cy - $w / 2.0 + 0.5}]
+            via via1 $sx $bus 0.26
+        }
+        set x [expr {$x + $l + 1.08}]
+    }
+    list [expr {$top + [llength $gates] * $pitch + 1}] $x
+}
+
+# well or substrate tap along a row, so that no diffusion lies 15 um or more from one
+proc tap {x y1 y2} {
+    global tap
+    lassign $tap contact diffusion
+    rect $contact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
+    rect $diffusion [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
+}
+
+# count fingers of a and count of b, in the order abba abba
+proc abba {count a b} {
+    set result {}
+    for {set i 0} {$i < 2 * $count} {incr i} {
+        lappend result [expr {(($i + 1) / 2) % 2 ? $b : $a}]
+    }
+    return $result
+}
+
+proc fingers {model size gate left right} {
+    lassign $size w l count
+    lrepeat $count [list $model $w $l $gate $left $right]
+}
+
+proc matched {model size a b} {
+    lassign $size w l count
+    abba $count [list $model $w $l {*}$a] [list $model $w $l {*}$b]
+}
+
+# tap ring on li and m1 along a box, tied to its net at the lower right corner
+proc ring {x1 y1 x2 y2 contact diffusion net} {
+    global buses
+    box values [at $x1] [at $y1] [at $x2] [at $y2]
+    units internal
+    sky130::guard_ring_draw $contact $diffusion
+    units microns
+    foreach {a b c d} [list $x1 $y1 $x1 $y2  $x2 $y1 $x2 $y2] {
+        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        rect mcon [expr {$a - 0.085}] [expr {$b + 0.4}] [expr {$c + 0.085}] [expr {$d - 0.4}]
+    }
+    foreach {a b c d} [list $x1 $y1 $x2 $y1  $x1 $y2 $x2 $y2] {
+        rect m1 [expr {$a - 0.145}] [expr {$b - 0.145}] [expr {$c + 0.145}] [expr {$d + 0.145}]
+        rect mcon [expr {$a + 0.4}] [expr {$b - 0.085}] [expr {$c - 0.4}] [expr {$d + 0.085}]
+    }
+    set x [expr {$x2 - 1}]
+    rect m1 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y1 + 0.25}]
+    via via1 $x $y1 0.26
+    lappend buses [list $net $y1 [expr {$x - 0.3}]]
+}
+
+# rows inside a tap ring, and inside an n-well for pmos
+set x0 0
+set y 0
+set right 0
+set regions {}
+
+proc region {well net rows} {
+    global x0 y right regions tap
+    set tap [expr {$well eq "well" ? {nsc nsd} : {psc psd}}]
+    set start $y
+    set end $x0
+    set y [expr {$y + 2.5}]
+    foreach fingers $rows {
+        lassign [row $x0 $y $fingers] y row_end
+        set end [expr {max($end, $row_end)}]
+    }
+    set y [expr {$y + 1}]
+    lappend regions [list $well $net $start $y $end]
+    set right [expr {max($right, $end)}]
+    set y [expr {$y + 5}]
+}
+
+region substrate VSS [list \
+    [matched nfet_01v8 $sink {VBN VSS FA} {VBN VSS NB}] \
+    [concat [matched nfet_01v8 $cascode {VBNC FA NM} {VBNC NB N1}] gap [fingers nfet_01v8 $gma_sink N1 VSS NA]]]
+
+# input pair in two rows, the second one mirrored, for a common centroid;
+# its finger count must be even
+lassign $input_pair w l count
+set dummy [list pfet_01v8_lvt $w $l TAIL TAIL TAIL]
+set row_a [matched pfet_01v8_lvt [list $w $l [expr {$count / 2}]] {INN TAIL FA} {INP TAIL NB}]
+set row_b [matched pfet_01v8_lvt [list $w $l [expr {$count / 2}]] {INP TAIL NB} {INN TAIL FA}]
+region well TAIL [list [list $dummy {*}$row_a $dummy] [list $dummy {*}$row_b $dummy]]
+
+region well VDD [list \
+    [matched pfet_01v8_lvt $mirror_cascode {VBPC PA NM} {VBPC PB N1}] \
+    [matched pfet_01v8_lvt $mirror {NM VDD PA} {NM VDD PB}] \
+    [concat [fingers pfet_01v8 $tail VBP VDD TAIL] gap [fingers pfet_01v8 $gma_source VBP VDD NA] \
+        gap [fingers pfet_01v8_lvt $gma_load NA VDD NA]]]
+set top $y
+
+foreach region $regions {
+    lassign $region well net y1 y2 end
+    set x1 [expr {$x0 - 2}]
+    set x2 [expr {$end + 1.5}]
+    if {$well eq "well"} {
+        rect nwell [expr {$x1 - 0.5}] [expr {$y1 - 0.5}] [expr {$x2 + 0.5}] [expr {$y2 + 0.5}]
+        ring $x1 $y1 $x2 $y2 nsc nsd $net
+    } else {
+        ring $x1 $y1 $x2 $y2 psc psd $net
+    }
+}
+
+# compensation, mim arrays right of the trunks
+set trunk_left [expr {$right + 6}]
+set mim_left [expr {$trunk_left + [llength $nets] * $trunk_pitch + 6}]
+
+proc mim {size x y top bottom} {
+    global bars
+    lassign $size side units
+    for {set rows 1} {$rows * $rows <= $units} {incr rows} {
+        if {$units % $rows == 0} { set across $rows }
+    }
+    set rows $across
+    set columns [expr {$units / $rows}]
+    set dx [expr {$side + 3.06}]
+    set dy [expr {$side + 1.6}]
+    set edge [expr {$rows * $dy / 2.0}]
+    set cx [expr {$x + $columns * $dx / 2.0}]
+    set cy [expr {$y + $edge + 3}]
+    place $cx $cy sky130::sky130_fd_pr__cap_mim_m3_1 w $side l $side nx $columns ny $rows
+
+    # the generator joins the units of a column only; this joins the columns
+    for {set j 0} {$j < $columns} {incr j} {
+        set plate [expr {$cx + ($j - ($columns - 1) / 2.0) * $dx - 0.73}]
+        set contact [expr {$plate + $side / 2.0 + 1.4}]
+        rect m4 [expr {$plate - 0.26}] $cy [expr {$plate + 0.26}] [expr {$cy + $edge + 1}]
+        rect m4 [expr {$contact - 0.26}] [expr {$cy - $edge - 1}] [expr {$contact + 0.26}] $cy
+    }
+    lappend bars [list $top [expr {$cy + $edge + 1.6}] [expr {$contact + 0.26}]]
+    lappend bars [list $bottom [expr {$cy - $edge - 1.6}] [expr {$contact + 0.26}]]
+    expr {$cy + $edge + 3}
+}
+
+set y [mim $cm2 $mim_left 0 N2 NA]
+set y [mim $cm1 $mim_left $y NB OUT]
+set top [expr {max($top, $y)}]
+
+# trunks on m3, buses on m2, mim bars on m4
+foreach net $nets i [indices $nets] {
+    set trunk($net) [expr {$trunk_left + $i * $trunk_pitch}]
+    rect m3 [expr {$trunk($net) - 0.5}] -1 [expr {$trunk($net) + 0.5}] $top
+}
+foreach bus $buses {
+    lassign $bus net y start
+    rect m2 [expr {$start - 0.3}] [expr {$y - 0.25}] [expr {$trunk($net) + 0.5}] [expr {$y + 0.25}]
+    via via2 $trunk($net) $y 0.28
+}
+foreach bar $bars {
+    lassign $bar net y end
+    rect m4 [expr {$trunk($net) - 0.5}] [expr {$y - 0.6}] $end [expr {$y + 0.6}]
+    via via3 $trunk($net) $y 0.32
+}
+
+# ports in the schematic's order
+foreach net $ports {
+    box values [at [expr {$trunk($net) - 0.5}]] [at [expr {$top - 2}]] [at [expr {$trunk($net) + 0.5}]] [at $top]
+    label $net center metal3
+    port make
+}
+
+select top cell
+puts "riba_core [box size] um"
+gds write build/layout/riba_core.gds
+quit -noprompt
