@@ -135,6 +135,16 @@ proc matched {model size a b} {
     abba $count [list $model $w $l {*}$a] [list $model $w $l {*}$b]
 }
 
+# two rows, the second one mirrored, for a common centroid; one row for an odd count
+proc centroid {model size a b} {
+    lassign $size w l count
+    if {$count % 2} {
+        return [list [matched $model $size $a $b]]
+    }
+    set half [list $w $l [expr {$count / 2}]]
+    list [matched $model $half $a $b] [matched $model $half $b $a]
+}
+
 # tap ring on li and m1 along a box, tied to its net at the lower right corner
 proc ring {x1 y1 x2 y2 contact diffusion net} {
     global buses
@@ -178,23 +188,24 @@ proc region {well net rows} {
     set y [expr {$y + 5}]
 }
 
-region substrate VSS [list \
-    [matched nfet_01v8 $sink {VBN VSS FA} {VBN VSS NB}] \
-    [concat [matched nfet_01v8 $cascode {VBNC FA NM} {VBNC NB N1}] gap [fingers nfet_01v8 $gma_sink N1 VSS NA]]]
+region substrate VSS [concat \
+    [centroid nfet_01v8 $sink {VBN VSS FA} {VBN VSS NB}] \
+    [list [concat [matched nfet_01v8 $cascode {VBNC FA NM} {VBNC NB N1}] gap [fingers nfet_01v8 $gma_sink N1 VSS NA]]]]
 
-# input pair in two rows, the second one mirrored, for a common centroid;
-# its finger count must be even
-lassign $input_pair w l count
+# dummies have gate, source and drain on the well, so that netgen drops them
+lassign $input_pair w l
 set dummy [list pfet_01v8_lvt $w $l TAIL TAIL TAIL]
-set row_a [matched pfet_01v8_lvt [list $w $l [expr {$count / 2}]] {INN TAIL FA} {INP TAIL NB}]
-set row_b [matched pfet_01v8_lvt [list $w $l [expr {$count / 2}]] {INP TAIL NB} {INN TAIL FA}]
-region well TAIL [list [list $dummy {*}$row_a $dummy] [list $dummy {*}$row_b $dummy]]
+set rows {}
+foreach fingers [centroid pfet_01v8_lvt $input_pair {INN TAIL FA} {INP TAIL NB}] {
+    lappend rows [list $dummy {*}$fingers $dummy]
+}
+region well TAIL $rows
 
-region well VDD [list \
-    [matched pfet_01v8_lvt $mirror_cascode {VBPC PA NM} {VBPC PB N1}] \
-    [matched pfet_01v8_lvt $mirror {NM VDD PA} {NM VDD PB}] \
-    [concat [fingers pfet_01v8 $tail VBP VDD TAIL] gap [fingers pfet_01v8 $gma_source VBP VDD NA] \
-        gap [fingers pfet_01v8_lvt $gma_load NA VDD NA]]]
+region well VDD [concat \
+    [list [matched pfet_01v8_lvt $mirror_cascode {VBPC PA NM} {VBPC PB N1}]] \
+    [centroid pfet_01v8_lvt $mirror {NM VDD PA} {NM VDD PB}] \
+    [list [concat [fingers pfet_01v8 $tail VBP VDD TAIL] gap [fingers pfet_01v8 $gma_source VBP VDD NA] \
+        gap [fingers pfet_01v8_lvt $gma_load NA VDD NA]]]]
 set top $y
 
 foreach region $regions {
@@ -216,11 +227,11 @@ set mim_left [expr {$trunk_left + [llength $nets] * $trunk_pitch + 6}]
 proc mim {size x y top bottom} {
     global bars
     lassign $size side units
-    for {set rows 1} {$rows * $rows <= $units} {incr rows} {
-        if {$units % $rows == 0} { set across $rows }
+    for {set columns 1} {$columns * $columns <= $units} {incr columns} {
+        if {$units % $columns == 0} { set across $columns }
     }
-    set rows $across
-    set columns [expr {$units / $rows}]
+    set columns $across
+    set rows [expr {$units / $columns}]
     set dx [expr {$side + 3.06}]
     set dy [expr {$side + 1.6}]
     set edge [expr {$rows * $dy / 2.0}]
@@ -244,25 +255,32 @@ set y [mim $cm2 $mim_left 0 N2 NA]
 set y [mim $cm1 $mim_left $y NB OUT]
 set top [expr {max($top, $y)}]
 
-# trunks on m3, buses on m2, mim bars on m4
+# trunks on m3 from their lowest to their highest tap, buses on m2, mim bars on m4
 foreach net $nets i [indices $nets] {
     set trunk($net) [expr {$trunk_left + $i * $trunk_pitch}]
-    rect m3 [expr {$trunk($net) - 0.5}] -1 [expr {$trunk($net) + 0.5}] $top
 }
 foreach bus $buses {
     lassign $bus net y start
     rect m2 [expr {$start - 0.3}] [expr {$y - 0.25}] [expr {$trunk($net) + 0.5}] [expr {$y + 0.25}]
     via via2 $trunk($net) $y 0.28
+    lappend taps($net) $y
 }
 foreach bar $bars {
     lassign $bar net y end
     rect m4 [expr {$trunk($net) - 0.5}] [expr {$y - 0.6}] $end [expr {$y + 0.6}]
     via via3 $trunk($net) $y 0.32
+    lappend taps($net) $y
+}
+foreach net $nets {
+    set low [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.6}]
+    set high($net) [expr {max([tcl::mathfunc::max {*}$taps($net)], $low + 3) + 0.6}]
+    rect m3 [expr {$trunk($net) - 0.5}] $low [expr {$trunk($net) + 0.5}] $high($net)
 }
 
 # ports in the schematic's order
 foreach net $ports {
-    box values [at [expr {$trunk($net) - 0.5}]] [at [expr {$top - 2}]] [at [expr {$trunk($net) + 0.5}]] [at $top]
+    box values [at [expr {$trunk($net) - 0.5}]] [at [expr {$high($net) - 1.5}]] \
+        [at [expr {$trunk($net) + 0.5}]] [at $high($net)]
     label $net center metal3
     port make
 }
