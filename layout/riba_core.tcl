@@ -15,8 +15,8 @@ set cm2 {28.5 6}
 
 set ports {VDD VSS INP INN OUT N1 N2 VBP VBPC VBNC VBN}
 set nets [concat $ports {TAIL FA NB NM PA PB NA}]
-set pitch 1.2
-set trunk_pitch 2.4
+set pitch 1.6
+set trunk_pitch 3
 
 file mkdir build/layout
 load riba_core -silent
@@ -54,6 +54,17 @@ proc indices {list} {
     return $result
 }
 
+# m1 from a device terminal at height end to the bus of its net at height y
+proc connect {net x y end} {
+    global buses
+    rect m1 [expr {$x - 0.18}] [expr {min($y - 0.25, $end)}] [expr {$x + 0.18}] [expr {max($y + 0.25, $end)}]
+    via via1 $x $y 0.26
+    set key [list $net $y]
+    if {![dict exists $buses $key] || [dict get $buses $key] > $x} {
+        dict set buses $key $x
+    }
+}
+
 # row of one-finger devices {model w l gate left right}, gates to m2 buses
 # above and sources and drains to m2 buses below; returns its top and right
 proc row {x y fingers} {
@@ -70,13 +81,6 @@ proc row {x y fingers} {
     }
     set bottom [expr {$y + [llength $channels] * $pitch + 1.5}]
     set top [expr {$bottom + $height + 1.5}]
-    foreach net $channels i [indices $channels] {
-        lappend buses [list $net [expr {$y + 0.5 + $i * $pitch}] $x]
-    }
-    foreach net $gates i [indices $gates] {
-        lappend buses [list $net [expr {$top + 0.5 + $i * $pitch}] $x]
-    }
-
     set last_tap $x
     foreach finger [concat $fingers tap] {
         lassign $finger model w l gate left right
@@ -94,13 +98,10 @@ proc row {x y fingers} {
         place $cx $cy sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1
 
         set bus [expr {$top + 0.5 + [lsearch $gates $gate] * $pitch}]
-        rect m1 [expr {$cx - 0.18}] [expr {$cy + $w / 2.0 + 0.05}] [expr {$cx + 0.18}] [expr {$bus + 0.25}]
-        via via1 $cx $bus 0.26
+        connect $gate $cx $bus [expr {$cy + $w / 2.0 + 0.05}]
         foreach net [list $left $right] side {-1 1} {
-            set sx [expr {$cx + $side * ($l / 2.0 + 0.145)}]
             set bus [expr {$y + 0.5 + [lsearch $channels $net] * $pitch}]
-            rect m1 [expr {$sx - 0.18}] [expr {$bus - 0.25}] [expr {$sx + 0.18}] [expr {$cy - $w / 2.0 + 0.5}]
-            via via1 $sx $bus 0.26
+            connect $net [expr {$cx + $side * ($l / 2.0 + 0.145)}] $bus [expr {$cy - $w / 2.0 + 0.5}]
         }
         set x [expr {$x + $l + 1.08}]
     }
@@ -109,8 +110,8 @@ proc row {x y fingers} {
 
 # well or substrate tap along a row, so that no diffusion lies 15 um or more from one
 proc tap {x y1 y2} {
-    global tap
-    lassign $tap contact diffusion
+    global tap_layers
+    lassign $tap_layers contact diffusion
     rect $contact [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
     rect li [expr {$x - 0.085}] [expr {$y1 - 0.08}] [expr {$x + 0.085}] [expr {$y2 + 0.08}]
     rect $diffusion [expr {$x - 0.085}] [expr {$y1 - 0.12}] [expr {$x + 0.085}] [expr {$y2 + 0.12}]
@@ -163,7 +164,7 @@ proc ring {x1 y1 x2 y2 contact diffusion net} {
     set x [expr {$x2 - 1}]
     rect m1 [expr {$x - 0.25}] [expr {$y1 - 0.25}] [expr {$x + 0.25}] [expr {$y1 + 0.25}]
     via via1 $x $y1 0.26
-    lappend buses [list $net $y1 [expr {$x - 0.3}]]
+    dict set buses [list $net $y1] $x
 }
 
 # rows inside a tap ring, and inside an n-well for pmos
@@ -173,8 +174,8 @@ set right 0
 set regions {}
 
 proc region {well net rows} {
-    global x0 y right regions tap
-    set tap [expr {$well eq "well" ? {nsc nsd} : {psc psd}}]
+    global x0 y right regions tap_layers
+    set tap_layers [expr {$well eq "well" ? {nsc nsd} : {psc psd}}]
     set start $y
     set end $x0
     set y [expr {$y + 2.5}]
@@ -206,7 +207,6 @@ region well VDD [concat \
     [centroid pfet_01v8_lvt $mirror {NM VDD PA} {NM VDD PB}] \
     [list [concat [fingers pfet_01v8 $tail VBP VDD TAIL] gap [fingers pfet_01v8 $gma_source VBP VDD NA] \
         gap [fingers pfet_01v8_lvt $gma_load NA VDD NA]]]]
-set top $y
 
 foreach region $regions {
     lassign $region well net y1 y2 end
@@ -251,36 +251,35 @@ proc mim {size x y top bottom} {
     expr {$cy + $edge + 3}
 }
 
-set y [mim $cm2 $mim_left 0 N2 NA]
-set y [mim $cm1 $mim_left $y NB OUT]
-set top [expr {max($top, $y)}]
+set cm1_bottom [mim $cm2 $mim_left 0 N2 NA]
+mim $cm1 $mim_left $cm1_bottom NB OUT
 
 # trunks on m3 from their lowest to their highest tap, buses on m2, mim bars on m4
 foreach net $nets i [indices $nets] {
     set trunk($net) [expr {$trunk_left + $i * $trunk_pitch}]
 }
-foreach bus $buses {
-    lassign $bus net y start
-    rect m2 [expr {$start - 0.3}] [expr {$y - 0.25}] [expr {$trunk($net) + 0.5}] [expr {$y + 0.25}]
+dict for {bus start} $buses {
+    lassign $bus net y
+    rect m2 [expr {$start - 0.3}] [expr {$y - 0.2}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.2}]
     via via2 $trunk($net) $y 0.28
     lappend taps($net) $y
 }
 foreach bar $bars {
     lassign $bar net y end
-    rect m4 [expr {$trunk($net) - 0.5}] [expr {$y - 0.6}] $end [expr {$y + 0.6}]
+    rect m4 [expr {$trunk($net) - 0.3}] [expr {$y - 0.6}] $end [expr {$y + 0.6}]
     via via3 $trunk($net) $y 0.32
     lappend taps($net) $y
 }
 foreach net $nets {
     set low [expr {[tcl::mathfunc::min {*}$taps($net)] - 0.6}]
     set high($net) [expr {max([tcl::mathfunc::max {*}$taps($net)], $low + 3) + 0.6}]
-    rect m3 [expr {$trunk($net) - 0.5}] $low [expr {$trunk($net) + 0.5}] $high($net)
+    rect m3 [expr {$trunk($net) - 0.3}] $low [expr {$trunk($net) + 0.3}] $high($net)
 }
 
 # ports in the schematic's order
 foreach net $ports {
-    box values [at [expr {$trunk($net) - 0.5}]] [at [expr {$high($net) - 1.5}]] \
-        [at [expr {$trunk($net) + 0.5}]] [at $high($net)]
+    box values [at [expr {$trunk($net) - 0.3}]] [at [expr {$high($net) - 1.5}]] \
+        [at [expr {$trunk($net) + 0.3}]] [at $high($net)]
     label $net center metal3
     port make
 }
