@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test signoff crossings operating-points lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points lock clean
 
 function:
 	signoff sim $(CONFIG) function --corner tt
@@ -15,7 +15,16 @@ sim:
 test:
 	python3 -m unittest discover -s tests -v
 
-signoff:
+# magic exits 0 after a script error, so the gds is only there when the script ran to its end
+layout:
+	rm -f build/layout/riba_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/riba_core.tcl </dev/null
+	test -s build/layout/riba_core.gds
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/riba_core.gds layout/riba_core.png
+
+signoff: layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
 
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,
