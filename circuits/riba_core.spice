@@ -42,12 +42,4 @@ XCM2D N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 XCM2E N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 XCM2F N2 NA sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6
 
-* wire estimates
-CW1 N1 VSS 20f
-CW2 NB VSS 20f
-CW3 NM VSS 20f
-
-* mim bottom plates to substrate, 12 aF/um2 and 41 aF/um over six units
-CP1 OUT VSS 87f
-CP2 NA VSS 87f
 .ends

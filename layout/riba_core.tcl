@@ -2,16 +2,17 @@
 set tail           {15 2 4}
 set input_pair     {30 3 10}
 set sink           {30 8 10}
-set cascode        {30 1 10}
+set cascode        {15 0.5 10}
 set mirror         {16 8 8}
-set mirror_cascode {22.5 2 8}
-set gma_sink       {6.4 1 1}
-set gma_source     {8 2 2}
-set gma_load       {8 0.5 1}
+set mirror_cascode {22.5 2 16}
+set gma_sink       {14.4 1 1}
+
+# ra width and length
+set ra {1.41 26}
 
 # mim unit side and unit count
-set cm1 {27 6}
-set cm2 {28.5 6}
+set cm1 {28.6 6}
+set cm2 {28.6 6}
 
 set ports {VDD VSS INP INN OUT N1 N2 VBP VBPC VBNC VBN}
 set nets [concat $ports {TAIL FA NB NM PA PB NA}]
@@ -205,8 +206,7 @@ region well TAIL $rows
 region well VDD [concat \
     [list [matched pfet_01v8_lvt $mirror_cascode {VBPC PA NM} {VBPC PB N1}]] \
     [centroid pfet_01v8_lvt $mirror {NM VDD PA} {NM VDD PB}] \
-    [list [concat [fingers pfet_01v8 $tail VBP VDD TAIL] gap [fingers pfet_01v8 $gma_source VBP VDD NA] \
-        gap [fingers pfet_01v8_lvt $gma_load NA VDD NA]]]]
+    [list [fingers pfet_01v8 $tail VBP VDD TAIL]]]
 
 foreach region $regions {
     lassign $region well net y1 y2 end
@@ -219,6 +219,17 @@ foreach region $regions {
         ring $x1 $y1 $x2 $y2 psc psd $net
     }
 }
+
+# ra above the wells, on the substrate, with its ends on buses of their own
+lassign $ra w l
+set cx [expr {$x0 + 2}]
+set cy [expr {$y + $l / 2.0 + 3}]
+place $cx $cy sky130::sky130_fd_pr__res_high_po_1p41 w $w l $l guard 0
+foreach net {NA VDD} side {-1 1} {
+    set end [expr {$cy + $side * ($l / 2.0 + 1.4)}]
+    connect $net $cx $end $end
+}
+set y [expr {$cy + $l / 2.0 + 5}]
 
 # compensation, mim arrays right of the trunks
 set trunk_left [expr {$right + 6}]
