@@ -29,6 +29,7 @@ XMS1 SX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218
 XMS2 SX VBN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so a vbn of 0.55 V at ss_cold still beats xms1
 XMS3 VBP SX NX VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMS4 VDD SX VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the 40 pF of fold-sink gates, 5 uA alone took 40 us at ss_cold
+XMS5 VBPC SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbpc down with vbn, so n1 is not left low while xm8b is still off
 
 * power-down
 XMD1 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
