@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points pole-zero lock clean
 
 function:
 	signoff sim $(CONFIG) function --corner tt
@@ -35,6 +35,10 @@ crossings:
 
 operating-points:
 	python3 scripts/operating_points.py -j $(JOBS) $(if $(CORNERS),--corner $(CORNERS))
+
+# tt on the schematic only, run by hand
+pole-zero:
+	python3 scripts/pole_zero_map.py -j $(JOBS)
 
 lock:
 	signoff lock
