@@ -20,6 +20,7 @@ CL OUT 0 {cload}
 
 .control
 op
+
 let out_v = v(out)
 let vdd_v = v(vdd)
 let n1_v = v(xamp.n1)
@@ -27,6 +28,8 @@ let n2_v = v(xamp.n2)
 let nb_v = v(xamp.xcore.nb)
 let na_v = v(xamp.xcore.na)
 print out_v vdd_v n1_v n2_v nb_v na_v
+
+* altshow keeps whole instance names. cgso and cgdo are asked for because cgg and cdd leave the overlaps out
 set altshow
 echo small-signal table begin
 show m : id gm gds gmbs cgg cdd capbd cgso cgdo
