@@ -5,9 +5,9 @@
 VIN SRC 0 {vin}
 RIN SRC IN 1k
 
-XBIAS VDD 0 EN ENB VBP VBPC VBNC VBN riba_bias
+XBIAS VDD 0 EN ENB VBP VBPC VBNC VBN HOLD riba_bias
 XCORE VDD 0 IN FB MILLER N1 N2 VBP VBPC VBNC VBN riba_core
-XSTAGE2 VDD 0 N1 N2 VBP ENB riba_stage2
+XSTAGE2 VDD 0 N1 N2 VBP ENB HOLD riba_stage2
 XOUTPUT VDD 0 N1 N2 OUT EN ENB riba_output
 XDECODE VDD 0 G0 G1 EN S0 S1 S2 S3 ENB riba_decode
 XDIVIDER 0 OUT FB S0 S1 S2 S3 riba_divider
