@@ -29,7 +29,7 @@ signoff: layout
 
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,
 # which the table marks, and the table fails on a figure that is missing
-crossings:
+crossings: layout
 	signoff sim runs/crossings.toml loop offset function startup -j $(JOBS) --samples 0 --out build/crossings $(if $(CORNERS),--corner $(CORNERS)) || test $$? -eq 1
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv doc/crossings.rst
 

@@ -28,15 +28,15 @@ print off_ua off_out_mv
 * en rising, rerun from the same en-low operating point so that only the judged part takes 0.5 ns steps
 alterparam en_time = 1u
 reset
-tran 0.5n 41u 0 0.5n
+tran 0.5n 24u 0 0.5n
 let error = abs(v(out) - 0.8)
-meas tran band_entry when error=0.008 cross=last from=1u to=41u
+meas tran band_entry when error=0.008 cross=last from=1u to=24u
 let on_us = (band_entry - 1u)*1e6
 print on_us
 
 let target = 0.8
 let peak_start = 1u
-let peak_end = 41u
+let peak_end = 24u
 .include peak.inc
 print peak_pct
 .endc

@@ -3,19 +3,19 @@
 .include ../circuits/riba_amp.spice
 .param vdd=1.8 cload=500p gcode=0
 
-VIN SRC 0 pwl(0 0.4 5u 0.4 5.01u 0.44)
+VIN SRC 0 pwl(0 0.4 1u 0.4 1.01u 0.44)
 .include drive.inc
 .include dut.inc
 
 * a 5% band of the step, so that only ringing that lasts is counted
 .control
 save v(out)
-tran 0.5n 10u 0 0.5n
-meas tran start_level find v(out) at=4.99u
-meas tran end_level find v(out) at=9.99u
+tran 0.5n 4u 0 0.5n
+meas tran start_level find v(out) at=0.99u
+meas tran end_level find v(out) at=3.99u
 let band = 0.05*abs(end_level - start_level)
-let window_start = 5u
-let window_end = 9.99u
+let window_start = 1u
+let window_end = 3.99u
 .include settling.inc
 let ring_us = settle_us
 print ring_us

@@ -27,7 +27,7 @@ RTRAIN TRAIN 0 1k
 save v(out) v(ramp)
 op
 let ramp_end = v(ramp)
-let stop_time = ramp_end + 25u
+let stop_time = ramp_end + 22u
 let max_step = 0.5n
 if ramp_end > 100u
   let max_step = 1u

@@ -3,120 +3,85 @@ Compensation
 
 RIBA uses dual-active-capacitance reversed nested Miller compensation (DACRNM
 paper, Section II). Cm1 runs from OUT to NB, the source of the cascode M6, so
-M6 is the current buffer gmb. Cm2 couples the gma path (M15 into M16 and the
-diode M17 on NA) to N2, so that at high frequency N2 sees gm2 + gma into
-Ra || R2. Both capacitors are cap_mim_m3_1 at about 2 fF/um2.
+M6 is the current buffer gmb. The gma path M15 drives NA, which is loaded by
+Ra, and Cm2 couples NA to N2, so that at high frequency N2 sees gm2 + gma into
+Ra || R2 (equation 2). Both capacitors are arrays of six cap_mim_m3_1 units
+of 28.6 um, 9.9 pF each, with their bottom plates on OUT and NA.
 
-First cut
----------
-
-The first cut takes the Butterworth relations (DACRNM paper, Section II,
-equations 8 and 9) with the small-signal values of the typical operating point
-(tt, 1.8 V, 27 C, unity gain, IN at 0.4 V).
+Sizes
+-----
 
 .. list-table::
    :header-rows: 1
 
-   * - Quantity
+   * - Element
      - Value
-     - Device
-   * - gm1
-     - 0.214 mS
-     - M2 at 14 uA
-   * - gmb
-     - 1.93 mS (9.0 gm1)
-     - M6 at 91 uA
-   * - gm2
-     - 0.290 mS
-     - M9
-   * - gma
-     - 0.234 mS
-     - M15
-   * - Ra
-     - 8.0 kOhm
-     - M17 diode
-   * - R2
-     - 493 kOhm
-     - M9 and M10
-   * - A_ac (equation 2)
-     - 4.1
-     -
-   * - gm3, gmf
-     - 1.33 mS, 1.07 mS
-     - M13, M14
-   * - C1
-     - 0.28 pF
-     - gates of M9, M14 and M15, drains and wire on N1
-   * - CL
-     - 500 pF
-     -
-
-With these values equation 8 gives Cm1 = 5.2 pF, equation 9 gives Cm2 =
-0.46 pF, equation 3 gives a GBW of 9.9 MHz, and the bound of equation 11 is
-39.7 MHz.
-
-Final sizes
------------
-
-.. list-table::
-   :header-rows: 1
-
-   * - Capacitor
-     - Drawn
-     - Value
-     - Against the first cut
+     - Set by
    * - Cm1
-     - 66 x 66 um
-     - 8.7 pF
-     - 1.7 times equation 8
+     - 9.9 pF
+     - unity-gain frequency at ss_cold against the outer margin at ff_hot
    * - Cm2
-     - 70 x 70 um
-     - 9.8 pF
-     - 21 times equation 9
-   * - Lead capacitor (riba_divider)
-     - 45 x 45 um
-     - 4.1 pF
-     - not in the paper
+     - 9.9 pF
+     - Cm2-Ra zero near 2.5 MHz, below every inner crossing
+   * - Ra (XRA)
+     - 6.3 kOhm, res_high_po 1.41/26
+     - A_ac near 4.3, inner margin at 100 pF against outer margin at 500 pF
+   * - gmb (M6, 150/0.5 at 90 uA)
+     - 2.3 mS, about 10 gm1
+     - cascode current, which the offset and supply budgets fix
+   * - Output quiescent current (M14)
+     - 90 uA at tt
+     - width ratio of M14 to M9 (3.75)
 
-The loop bench sets the final sizes, and each departure has its reason below.
+The small-signal values at tt, each relation of the paper evaluated from them,
+and the measured poles and zeros of both loops at 100 and 500 pF are in the
+pole and zero map (``make pole-zero``).
 
-Cm1 is set by the spread of gm1/Cm1 over the corners. gm1 follows the
-beta-multiplier current, which goes as the inverse of the res_high_po value,
-and the corners move resistors and MIM capacitors together. The unity-gain
-frequency at 500 pF therefore runs from 2.9 MHz at ss_cold to 5.0 MHz at ff_hot
-(CI run of b72fae4), and the phase margin at ff_hot, 50.4 degrees in the same
-run, falls below 50 degrees with a smaller Cm1.
+Departures from the paper
+-------------------------
 
-Cm2 is large because the paper assumes a flat second stage. Here the DC path
-(R2 of 493 kOhm) and the AC path (Ra of 8 kOhm) differ by a factor of 60, which
-put a phase dip of up to 55 degrees into the inner Miller loop between the
-stage-2 pole and the Cm2 zero. A large Cm2 moves both below 1 MHz, well under
-the inner-loop crossover.
+Equations 8 and 9 assume one load, Cm1 and Cm2 far above the node
+capacitances, and no poles at NB, NA and N2. None of that holds over a 5:1
+load range, so the map gives the final sizes.
 
-A_ac is about 4 rather than the paper's 10. The inner loop
-OUT, Cm1, NB, M6, N1 and back through M9 and M14 has a gain of about
-(Cm1/C1)(A_ac gm3 + gmf)/(2 pi f CL), which at 100 pF crosses near 50 MHz.
-A larger A_ac moves that crossover into the parasitic poles.
+Equation 3 reads about 1.5 times the measured crossing. The outer loop
+crosses within a few percent of gm1/(2 pi Cm1), because half of the first
+stage's current passes the slow load mirror. The mirror's pole-zero doublet
+lies near the crossing and also costs about 10 degrees of margin at ff_hot.
+Each mirror device is large (1024 um2) because it is the largest offset term.
 
-The 4 pF lead capacitor cancels the pole that the tap resistance (up to 8 kOhm at
-G = 2) makes with the input-pair gate on FB. At G = 1 the switch S0 shorts it.
+Cm2 is 25 times the value of equation 9. With Cm2 near the Butterworth value,
+the Cm2-Ra zero moves above the inner crossing at 500 pF, N2 integrates below
+it, and the inner loop at 500 pF keeps only a few degrees. The closed-loop
+response then peaks by about 8 dB at 12 MHz (design failures, section
+Large-step limit cycle at 100 and 220 pF).
 
-Inner-loop margin
+Ra is a resistor, not the diode of the paper's Fig. 2. A diode on NA turns off
+whenever Cm2 pulls NA up, and the ac-boosting gain then rises during large
+swings, which kept the amplifier in a limit cycle after large steps at 100 and
+220 pF.
+
+Inner Miller loop
 -----------------
 
-The phase margin that the loop bench measures is that of the outer loop, cut
-between OUT and the divider. The inner Miller loop stays closed there, so that
-figure cannot show an inner-loop instability. The first cut oscillated at
-about 12 MHz while this figure read 72 degrees (see the design failures).
+The inner loop runs from OUT through Cm1, NB, M6 and N1, then through M9, M15
+and the output stage and through M14 back to OUT. Its crossing falls with the
+load, from about 40 MHz at 100 pF to about 13 MHz at 500 pF at tt. At 500 pF
+the crossing must stay about three times above the outer crossing at the fast
+corners, and at 100 pF it lies just above the current buffer's corner gmb/Cm1
+(36 MHz), where the buffer stops buffering and the loop loses about 45 degrees.
+The inner-loop testbench (``bench/inner.sp``) cuts the Cm1 branch at the
+core's OUT port, so that it also runs on the extracted core. Its margin is a
+stretch row of 45 degrees that guides the design, and the large-signal rows
+gate: 400 mV steps and 100 uA load steps at 100, 220 and 500 pF, and 40 mV
+steps at every gain code and load, each with a 0.5 ns maximum step.
 
-The inner-loop margin was measured at design time with the loop cut at N1 and
-the outer loop closed, which leaves no open-loop right-half-plane pole. With the
-final sizes it is 19 degrees at ss_cold, 100 pF and 31 degrees at ff_hot,
-100 pF, and over 40 degrees at 500 pF. The limit is the zero of equation 5,
-gmb/Cm1 at 35 MHz, just under the inner-loop crossover. Raising gmb further
-costs offset, because the fold sinks and the load mirror carry the same
-current. The ringing row of ``signoff/riba.toml`` runs the closed loop in
-transient with a 40 mV step at 100, 220 and 500 pF and every gain code, and
-the light-load settling row runs a 400 mV step into 100 pF. The second one is
-missed at every corner but ff_hot, where a large step starts a limit cycle
-(see the design failures).
+The margins reached are given in the README. The attempts to widen the window,
+and what each cost, are in the design failures (section Inner-loop margin).
+
+Lead capacitor
+--------------
+
+A 4 pF lead capacitor in riba_divider (three MIM units) cancels the pole that
+the tap resistance (up to 10 kOhm at G = 2) makes with the input-pair gate on
+FB. At G = 1 the switch S0 shorts it.

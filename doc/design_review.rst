@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below was shown by a worked case. The
 fix is what the design now does, and the last column names the row or run that
 covers it. Findings S1 and S2 came from a second reading of the plan and the
-specification. Rows named ``spec:NAME`` are rows of ``signoff/riba.toml`` and
+specification. Findings V1 to V8 and W1 to W7 came from the review of the first
+cut and of the revised plan, which measured the first cut and tried each lever
+with ideal elements. Rows named ``spec:NAME`` are rows of ``signoff/riba.toml`` and
 its locked limits.
 
 .. list-table::
@@ -22,7 +24,7 @@ its locked limits.
        0.6 to 0.7 pF on FB, a pole at 6 to 11 MHz inside the loop at gains
        above 1, where no locked row runs the loop.
      - blocking
-     - The string is 30 units of 3.3/10 res_high_po (33 kOhm at tt, 39.4 kOhm
+     - The string is 30 units of 5.73/18.3 res_high_po (33.3 kOhm at tt, 39.6 kOhm
        at ss with high resistors and 110 C) and the switches are NMOS only,
        0.9 kOhm at ss_cold. The input-pair gate still made a 3 to 10 MHz pole
        at G = 1.25 to 2, so a fixed 4 pF lead capacitor from OUT to FB is
@@ -76,8 +78,9 @@ its locked limits.
      - Output slew is set by the class-AB source floor, so slewing alone takes
        0.85 us.
      - minor
-     - M13 is ten times M12 and its gate is pulled down by M11 during a step,
-       so the source current is not limited by the quiescent current.
+     - M13 is five times M12 and its gate is pulled down by M11 during a step,
+       so the source current is not limited by the quiescent current. A
+       ratio of ten let a falling step start a limit cycle at ss_cold.
      - spec:settling
    * - R9
      - Equations 8 and 9 assume Cm2 far above C1 and leave out the poles of NB,
@@ -110,3 +113,110 @@ its locked limits.
      - The start-up bench times OUT against 0.8 V itself, and a second figure
        requires OUT to end within 0.5% of 0.8 V after each ramp.
      - spec:startup, spec:startup_level
+   * - V1
+     - A 400 mV step at G = 2 into 100 pF, or a 100 uA load step at ss_cold,
+       left a limit cycle at 40 to 46 MHz at every corner but ff_hot.
+     - blocking
+     - The cause was the diode load M17 on NA. Cm2 pulls NA up during a fast
+       N2 swing, the diode turns off and the ac-boosting gain jumps. Ra is now
+       a res_high_po resistor (6.3 kOhm), which stays linear in both
+       directions, and Cm2 stays at 9.9 pF. See the design failures.
+     - spec:settling, spec:settling_light, spec:load_settling,
+       spec:load_tail, spec:ringing
+   * - V2
+     - The phase margin at G = 1 and 500 pF falls under 50 degrees where the
+       unity-gain frequency is highest, at fast and hot crossings with low
+       passives.
+     - serious
+     - The crossings run over the whole grid of the ranges. The remaining
+       misses are kept as rows or listed (see the crossings page).
+     - spec:phase_margin, spec:phase_margin_low_supply, make crossings
+   * - V3
+     - M8A, M8B and M14 ran out of saturation at ff_hot and at hot crossings.
+     - serious
+     - M8A/M8B are twice as wide, M9, M14 and M15 run at a lower current
+       density so that N1 sits lower, and VBPC comes from a low-density lvt
+       diode with a res_high_po drop. Two devices stay short of the 50 mV
+       rule at one crossing each (operating points page).
+     - make operating-points
+   * - V4
+     - Equation 3 reads 55% high; the unity-gain frequency follows
+       gm1/(2 pi Cm1).
+     - serious
+     - The pole and zero map sets each relation beside the measured root.
+     - make pole-zero
+   * - V5
+     - Divider units of 3.3 um cannot be drawn by the kit's generator.
+     - minor
+     - Units are 5.73/18.3 um.
+     - spec:gain_error_g2
+   * - V6
+     - After a 1 us supply ramp OUT overshot to 1.16 V.
+     - minor
+     - Cm2 coupled the ramp into N2 through Ra. The second stage is held low
+       by HOLD from the bias until about half a microsecond after VBN has
+       risen.
+     - spec:startup_peak
+   * - V7
+     - When EN rises, OUT overshot far above 0.8 V and could stay in the V1
+       cycle.
+     - serious
+     - The same hold, and VBN and VBPC branches fast enough that the first
+       stage is biased when the hold releases.
+     - spec:enable_peak, spec:enable_on_time
+   * - V8
+     - A 20 ns transient step hides the 30 to 47 MHz cycle.
+     - blocking
+     - Every transient that judges settling or stability steps at 0.5 ns or
+       less; the 1 ms ramp runs on a breakpoint train from shortly before its
+       end, and the testbench fails if a step is longer.
+     - ring, settle, load, enable and startup testbenches
+   * - W1
+     - Every lever that damps the inner loop at 100 pF costs phase margin at
+       500 pF and the fast corners.
+     - blocking
+     - The 500 pF margin was tracked as a cost of every attempt (design
+       failures). The inner-loop margin stays under 45 degrees.
+     - spec:phase_margin, spec:inner_margin (stretch)
+   * - W2
+     - The sink and mirror offset weights are about 4 and 1.6, not 0.9 and
+       0.55.
+     - blocking
+     - The sink and mirror areas are kept (2400 and 1024 um2); a faster,
+       smaller mirror was tried and read 1.71 mV.
+     - spec:offset_sigma
+   * - W3
+     - An inner-loop probe at N1 leaves M15 closed and reads high.
+     - serious
+     - The inner testbench cuts the Cm1 branch at the core's OUT port, so it
+       also runs on the extracted core.
+     - spec:inner_margin (stretch)
+   * - W4
+     - The two-pole picture leaves out about 17 degrees of lag, and the MIM
+       bottom plates load NA.
+     - serious
+     - The pole and zero map is measured. The schematic carried the bottom
+       plates as wire loads until the core was drawn; the extraction now
+       carries them.
+     - make pole-zero, riba_core extraction
+   * - W5
+     - M13's current grows during a large step and the inner loop loses
+       damping.
+     - serious
+     - The step and load-step rows gate at every corner and load.
+     - spec:settling_light, spec:load_settling
+   * - W6
+     - The supply table undercounted M11/M12, and the UGF spread is about 1.8.
+     - minor
+     - The supply current is measured (about 480 uA at tt with the faster
+       bias branches).
+     - spec:supply_current
+   * - W7
+     - A gain-boosted M6 alone makes 100 pF worse; Cm2 near the Butterworth
+       value with half the ac-boosting gain cured the cycle with ideal
+       elements.
+     - blocking
+     - Built from devices, that combination settled but left the inner loop
+       at 500 pF with 3 to 6 degrees and an 8.4 dB closed-loop peak at
+       12 MHz. The linear Ra with the first cut's Cm2 was taken instead.
+     - spec:settling_light, spec:phase_margin

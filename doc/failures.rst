@@ -60,7 +60,8 @@ Divider string above 40 kOhm
 ----------------------------
 
 Units of 2.85/10 gave 45.6 kOhm at ss with high resistors and 110 C. The units
-are now 3.3/10, 39.4 kOhm in the same case.
+were then 3.3/10, a width that the kit's generator cannot draw, and are now
+5.73/18.3, 39.6 kOhm in the same case (33.3 kOhm at tt).
 
 Systematic offset at ff_hot
 ---------------------------
@@ -81,35 +82,136 @@ The small-signal inner-loop margin there was about 44 degrees, but the current
 of M13 grows with the swing, and with it the inner-loop gain. Halving the
 M12 to M13 ratio to 1:5 cured it, and the falling edge now settles in 1.3 us.
 
-Large-step limit cycle at 100 pF
---------------------------------
+Large-step limit cycle at 100 and 220 pF
+----------------------------------------
 
-This failure is open. A 400 mV step at G = 2 into 100 pF starts a limit cycle
-near 40 MHz at every corner but ff_hot, with OUT about 20 mV peak to peak. Small
-steps settle (the ringing row passes at every code and load), and 500 pF
-settles at every corner.
+A 400 mV step at G = 2 into 100 pF started a limit cycle near 40 MHz at every
+corner but ff_hot, with OUT about 20 mV and N2 nearly rail to rail peak to
+peak. With a 0.5 ns step the same cycle also followed large steps into 220 pF
+at ss_cold, which the earlier 2 ns step had hidden.
 
-The small-signal inner-loop margin at 100 pF is about 19 degrees at ss_cold.
-Its crossover lies above the zero gmb/Cm1 near 35 MHz, where the current
-buffer stops buffering. Keeping the inner loop below that zero at 100 pF while
-it stays fast enough at 500 pF needs gmb near 20 gm1, about twice the present
-ratio, and the fold sinks and the load mirror would then carry twice the
-current, which costs offset and supply current.
+The waveforms of the inner nodes gave the cause. During a fast swing of N2,
+Cm2 pulls NA up, the diode M17 on NA turns off and Ra rises from about 8 kOhm
+to the output resistance of M15. The ac-boosting gain then jumps for part of
+each cycle, so the inner Miller loop gains loop gain exactly when it is
+disturbed. Small steps never reached that point, which is why the ringing
+row passed.
 
-Attempts recorded:
+The attempts below were run on the schematic with a 0.5 ns step at tt, ss_cold
+and ff_hot, with the loop and inner-loop testbenches at 100, 220 and 500 pF,
+in design-time runs outside the project's configuration.
 
-1. Output mirror 1:3 instead of 1:5, A_ac near 2.5 (M17 14/0.5), or Cm2 of
-   5 pF, each run as the settling bench at tt with 100 pF. Each still cycles.
-2. A_ac near 1.5 (M17 24/0.5), with and without M14 widened to 45 um, run at
-   tt and ss_cold with 100 and 500 pF. Both still cycle at 100 pF, and with M17
-   alone the loop bench read 42 degrees at ff_hot and 500 pF.
-3. A MIM capacitor of 50, 100 or 200 pF from OUT to VSS inside riba_output,
-   run at tt and ss_cold with 100 pF. From 100 pF up this cures tt, but
-   ss_cold still cycles, and the design-time loop run lost 2 to 4 degrees at
-   ff_hot and 500 pF.
-4. A MIM capacitor of 1 or 2 pF on N1, in the design-time loop runs at ss_cold
-   and ff_hot. It trades the inner-loop margin at 100 pF against the phase
-   margin at 500 pF about one for one.
+1. Output mirror 1:3, A_ac near 2.5 or 1.5 (a wider M17), Cm2 of 5 pF, and a
+   50 to 200 pF MIM capacitor on OUT. Each still cycled at 100 pF at tt or
+   ss_cold (the earlier record of this failure).
+2. Cm2 of 2 pF with M17 five times wider. Still cycled at 100 pF at tt and
+   ss_cold and at 220 pF at ss_cold. The inner-loop margin at 500 pF fell
+   from 48 to 20 degrees at ff_hot.
+3. Cm2 of 1 pF, M16 removed and M17 carrying all of M15's current (about half
+   the ac-boosting gain). 100 pF settled at tt, but 220 pF at tt and 100 and
+   220 pF at ss_cold still cycled, and the outer loop at ff_hot and 500 pF
+   crossed 0 dB three times.
+4. Cm2 of 1 pF with Ra as a 4 kOhm res_high_po resistor from NA to VDD. Every
+   step settled at every load and the three corners, which confirmed the
+   cause, but the inner loop at 500 pF kept only 3 to 6 degrees and the
+   closed-loop response at tt and 500 pF peaked by 8.4 dB at 12 MHz. The
+   Cm2-Ra zero then lies at 40 MHz, above the 500 pF inner crossing.
 
-The next step is a current buffer with a higher effective gmb, for example a
-gain-boosted M6, or a wider budget for the cascode current.
+The fix keeps Ra as a resistor and Cm2 at 9.9 pF, so the zero lies near
+2.5 MHz, below every inner crossing. Ra is 6.3 kOhm (A_ac near 4.3). M5 and M6
+are 150/0.5 instead of 300/1, which lowers the capacitance on NB, and M10 is
+20/1, which lowers the capacitance on N2. Every 400 mV step, 100 uA load step
+and 40 mV step settles at every corner and load (CI run, see the README).
+
+Inner-loop margin
+-----------------
+
+The inner-loop row (45 degrees, a stretch row) is missed at every corner. The
+design-time attempts to raise it, each with the fix above in place:
+
+1. An ideal extra transconductance of 1.9 and 3.8 mS in parallel with M6
+   (two and three times gmb). The margin at 100 pF rose by 4 to 7 degrees and
+   at 500 pF by 10 to 15 degrees, but the outer margin at ff_hot and 500 pF
+   stayed near 50 degrees, because the load mirror sets it there.
+2. A mirror of a quarter of the area (64/4), which makes its pole-zero
+   doublet four times faster. The outer margin at ff_hot rose from 49 to 59
+   degrees, and the offset sigma at ss_cold rose from 1.14 to 1.71 mV.
+3. nfet_01v8_lvt cascodes, for a higher gm per current. The margin at 100 pF
+   rose by 4 to 6 degrees, and the outer margin at ff_hot fell by 5 degrees.
+4. 20 uA more in the output stage (M14 36/1 in the earlier sizing). The outer
+   margin rose by 1.2 degrees.
+5. A smaller Ra (5 kOhm). The inner margin at 100 pF rose by about 2
+   degrees, and the outer margin at ff_hot fell by 2.5 degrees.
+
+The window between the two inner crossings is set by gmb/Cm1 (36 MHz in the
+pole and zero map) against the 100 pF crossing (near 40 MHz), and by the
+unity-gain frequency spread of about 1.8 between ss_cold and ff_hot, which
+comes from res_high_po and the MIM moving together. Closing it needs gmb near
+20 gm1 (now about 10), which costs offset and supply current in the fold
+sinks and the load mirror. The margins are given in the compensation note.
+
+Headroom at the crossings
+-------------------------
+
+The operating points at the crossings (``make operating-points``) showed M8A
+and M8B up to 60 mV, XMN3 of the bias up to 74 mV and M14 up to 15 mV out of
+saturation at hot crossings with low passives. M8A and M8B are now 360/2, M9,
+M14 and M15 run at 1.3 uA per square so that N1 sits lower, and VBPC comes
+from a 1.25 uA per square lvt diode and a res_high_po drop, which varies less
+with the bias current. A regular-Vt load mirror, tried for its better
+matching, left M5 250 mV in triode at ss with low passives and 110 C. M14 at
+OUT 0.2 V and XMN3 at ss, low passives, 110 C and 1.62 V stay under 50 mV
+(operating points page).
+
+Overshoot after a supply ramp and after EN rises
+------------------------------------------------
+
+With the testbenches' 0.5 ns step, OUT rose to about 1.77 V (120% above
+0.8 V) after a 1 us supply ramp and after EN rose, at tt and 100 pF. There
+were two causes.
+
+During a fast supply ramp, Cm2 couples the ramp on NA (tied to VDD through
+Ra) into N2, about 18 uA at 1.8 V/us, before any bias runs. M11 and M13 turn
+on and OUT follows the supply.
+
+After EN rises, the fold sinks' 40 pF of gate capacitance and the M8 gates on
+VBPC settled over several microseconds from 5 uA branches. The output stage
+was alive long before, with N1 held low by the unbalanced pair, so OUT slewed
+at the full current of M13 and overshot. A step from 0 to 0.8 V with the
+bias already settled did not overshoot.
+
+Attempts, in design-time runs at tt and 500 pF unless noted:
+
+1. XMS5 pulls VBPC down with the start-up branch. The EN overshoot fell from
+   122% to 58%.
+2. An N1 clamp, an lvt NMOS from VDD with its gate on VBNC (and an ideal
+   clamp at 0.45 to 0.6 V). The overshoot fell only to 40%, because N2 still
+   charges to the rail.
+3. VBN and VBPC branches four and two times stronger. No overshoot at tt and
+   500 pF, but 21% at tt and 100 pF, 78% at ff_hot and 100 pF, and 120% after
+   a 1 us ramp.
+4. A soft start on the gate of M10 (ideal RC of 0.25 to 1 us). 4% at ff_hot
+   and 100 pF after EN, but 17 to 60% after a 1 us supply ramp.
+5. HOLD from the bias holds N2 low through XMH. It follows EN through a
+   0.9 MOhm resistor, so it is high from the start of a supply ramp, and is
+   pulled low by XMHD once VBN, delayed by 0.45 us, has risen. With 3, this
+   was taken: the worst peak is 5.6% at ff_hot and 500 pF, and the worst
+   start-up time 3.4 us at ss_cold (CI run, see the README).
+
+The stronger bias branches and HOLD's resistor cost about 20 uA at tt.
+
+Phase margin at ff, 110 C and 1.62 V
+------------------------------------
+
+The crossing of ff at 110 C with the low supply and 500 pF, kept as the row
+``phase_margin_low_supply``, stays under 50 degrees. The attempts:
+
+1. The first cut read 45.6 degrees there on the schematic, with M8B 29 mV out
+   of saturation.
+2. Wider M9, M14 and M15 with Cm1 at 69 um gave 53 degrees on the schematic,
+   but moved the 500 pF settling at ss_cold to 2.2 us, so it was not taken.
+3. The present compensation and headroom fixes (M8B now keeps its margin
+   there) read 49.3 degrees with the extracted core (CI run, see the README).
+
+The case is the fastest outer loop against the slowest output stage, the same
+window that limits the inner-loop margin.

@@ -20,7 +20,9 @@ NOT_JUDGED = [
     ("output", r"md\d+", "power-down pull-off, off while EN is high"),
     ("bias", r"ms1", "start-up pull-up, a weak load on SX that XMS2 overrides once the bias runs"),
     ("bias", r"ms2", "start-up sense, holds SX low in triode once the bias runs"),
-    ("bias", r"ms[34]", "start-up injector, off once the bias runs"),
+    ("bias", r"ms[345]", "start-up injector, off once the bias runs"),
+    ("bias", r"mhd", "output-hold sense, holds HOLD low in triode once the bias runs"),
+    ("stage2", r"mh", "output hold, off once the bias runs"),
 ]
 
 

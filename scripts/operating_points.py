@@ -25,8 +25,8 @@ Operating points
 Every device that works in saturation must keep its drain-source voltage at
 least {limit} mV above its saturation voltage (RIBA architecture, section
 Budgets). The margin is ``|VDS| - |VDsat|`` as ngspice reports them for the
-kit's BSIM4 models. It is read from the operating point of the whole circuit
-(``bench/headroom.sp``, EN high, 20 kOhm load) at every crossing of
+kit's BSIM4 models. It is read from the operating point of the whole circuit on
+the schematic (``bench/headroom.sp``, EN high, 20 kOhm load) at every crossing of
 ``runs/crossings.toml``, which include ss_cold (``ss_rchigh_m10_1v62``) and
 ff_hot (``ff_rclow_110_1v98``), with IN at 0.2 and 0.6 V at G = 1 and G = 2.
 The four cases put OUT at 0.2, 0.6, 0.4 and 1.2 V. ``make operating-points``
@@ -83,8 +83,9 @@ def main():
         raise SystemExit(f"operating_points: not in {CONFIG.name}: {', '.join(unknown)}")
 
     if not arguments.reuse:
+        # the schematic keeps the device names that the table lists; the extracted core renumbers them
         command = ["signoff", "sim", str(CONFIG.relative_to(ROOT)), "headroom", "-j", arguments.jobs,
-                   "--out", str(OUT.relative_to(ROOT))]
+                   "--schematic", "--out", str(OUT.relative_to(ROOT))]
         if arguments.corner:
             command += ["--corner", arguments.corner]
         # signoff sim exits 1 when a row misses, and the runs are read below either way
