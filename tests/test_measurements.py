@@ -146,8 +146,8 @@ class Peak(unittest.TestCase):
 
 class Steps(unittest.TestCase):
 
-    def test_pulse_corners_hold_the_step(self):
-        figures, log = run_ngspice("steps_train.sp")
+    def test_sine_holds_the_step(self):
+        figures, log = run_ngspice("steps_sine.sp")
         self.assertLessEqual(figures["coarsest"], 0.5e-9, log)
         self.assertGreater(figures["coarsest"], 0.2e-9)
 
