@@ -6,10 +6,10 @@ CORNERS ?=
 
 .PHONY: function sim test layout picture signoff crossings operating-points pole-zero lock clean
 
-function:
+function: layout
 	signoff sim $(CONFIG) function --corner tt
 
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test:

@@ -215,3 +215,17 @@ The crossing of ff at 110 C with the low supply and 500 pF, kept as the row
 
 The case is the fastest outer loop against the slowest output stage, the same
 window that limits the inner-loop margin.
+
+Crossings of the ranges
+-----------------------
+
+The crossings run (``make crossings`` on commit 58e9282, with the extracted
+core) misses three rows outside the locked corners. The phase margin at G = 1
+and 500 pF falls to 45.4 to 49.6 degrees at 110 C with low passives, where
+gm1/Cm1 is highest, and the unity-gain frequency falls to 2.30 to 2.46 MHz
+with high passives, where it is lowest. The two ends are the window of the
+inner loop described above, and moving Cm1 moves the misses from one end to
+the other. The function error reads 0.520% at ff, high passives, 110 C and
+1.98 V, from a systematic input offset of -0.96 mV there. The short cascodes
+(150/0.5) carry a VDS that differs by about 0.6 V between M5 and M6. These
+cases are listed as pending.

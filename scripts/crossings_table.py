@@ -40,7 +40,8 @@ at 110 C and 1.62 V. Two of them are locked corners: ``ss_rchigh_m10_1v62`` is
 ss_cold and ``ff_rclow_110_1v98`` is ff_hot.
 
 The crossings run outside CI with ``make crossings`` (configuration
-``runs/crossings.toml``) on the schematic, without mismatch. Phase margin and
+``runs/crossings.toml``) with the extracted core and every other block as
+schematic, without mismatch. Phase margin and
 DC gain come from the loop bench at G = 1 (code 0) and G = 2 (code 3), the
 offset from the offset bench at IN 0.4 V, the function error is the worst
 over IN 0.2, 0.4 and 0.6 V at every gain code after a supply ramp, and the
