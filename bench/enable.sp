@@ -18,14 +18,14 @@ CL OUT 0 {cload}
 save v(out) i(vdd)
 
 * en low
-tran 10n 20u 0 200n
-meas tran supply_off avg i(vdd) from=10u to=20u
-meas tran out_off max v(out) from=10u to=20u
+tran 0.5n 4u 0 0.5n
+meas tran supply_off avg i(vdd) from=2u to=4u
+meas tran out_off max v(out) from=2u to=4u
 let off_ua = -1e6*supply_off
 let off_out_mv = 1000*abs(out_off)
 print off_ua off_out_mv
 
-* en rising, rerun from the same en-low operating point so that only the judged part takes 0.5 ns steps
+* en rising, rerun from the same en-low operating point
 alterparam en_time = 1u
 reset
 tran 0.5n 24u 0 0.5n

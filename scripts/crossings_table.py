@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from rst import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "crossings.toml"
 
@@ -122,17 +124,6 @@ def cell(value, bound, limit, digits):
         return "**no value**"
     text = f"{value:.{digits}f}"
     return f"**{text}**" if misses(value, bound, limit) else text
-
-
-def list_table(header, rows, widths=None):
-    lines = [".. list-table::", "   :header-rows: 1"]
-    if widths:
-        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
-    lines.append("")
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {entry}" for entry in row[1:])
-    return "\n".join(lines)
 
 
 def main():

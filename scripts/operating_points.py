@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import headroom  # noqa: E402
+from rst import list_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "crossings.toml"
@@ -142,14 +143,14 @@ def main():
         "",
         summary,
         "",
-        headroom_table(["Device", "Worst margin (mV)", "Crossing", "Case", f"Runs under {limit} mV"], judged_rows),
+        list_table(["Device", "Worst margin (mV)", "Crossing", "Case", f"Runs under {limit} mV"], judged_rows),
         "",
         "Devices not judged",
         "------------------",
         "",
         "These devices are not meant to be in saturation while the driver is enabled.",
         "",
-        headroom_table(["Device", "Reason"], skipped_rows),
+        list_table(["Device", "Reason"], skipped_rows),
         "",
     ])
     DOCUMENT.write_text(text)
@@ -160,14 +161,6 @@ def main():
     if not under:
         print(f"every judged device keeps {limit} mV in all {runs} runs")
     return 0
-
-
-def headroom_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {entry}" for entry in row[1:])
-    return "\n".join(lines)
 
 
 if __name__ == "__main__":

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from rst import list_table
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "pole_zero.toml"
 OUT = ROOT / "build" / "pole_zero"
@@ -414,14 +416,6 @@ def root_text(root, estimate=False):
     return text
 
 
-def table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header, *rows]:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {entry}" for entry in row[1:])
-    return "\n".join(lines)
-
-
 def moves(root, roots):
     match = nearest(roots, root)
     return match is None or root.distance(match) > 0.05
@@ -540,7 +534,7 @@ def write_page(values, loops, commit, date):
         ["N1, N2, NA, NB", ", ".join(f"{values[node]:.3f}" for node in ("n1_v", "n2_v", "na_v", "nb_v")) + " V",
          "node voltages"],
     ]
-    lines += [table(["Quantity", "Value", "Source"], rows), ""]
+    lines += [list_table(["Quantity", "Value", "Source"], rows), ""]
 
     text = ("Frequencies are the magnitude of a root over 2 pi. Each relation is set beside the measured root of "
             "its kind that lies nearest to it in the s-plane (by the logarithm), and the ratio is the operating "
@@ -562,7 +556,7 @@ def write_page(values, loops, commit, date):
     rows = []
     for load in LOADS:
         rows += relation_rows(values, loops, load)
-    lines += [table(["Relation (compared with)", "Load", "Operating point", "Measured", "Ratio"], rows), ""]
+    lines += [list_table(["Relation (compared with)", "Load", "Operating point", "Measured", "Ratio"], rows), ""]
 
     lines += ["Margins", "-------", "",
               "The crossing is the last fall through 0 dB, as in the loop and inner-loop testbenches.", ""]
@@ -571,7 +565,7 @@ def write_page(values, loops, commit, date):
         for load in LOADS:
             run = loops[loop, load]
             rows.append([name, f"{load[:-1]} pF", f"{run['ugf_mhz']:.3g} MHz", f"{run['pm_deg']:.1f} deg"])
-    lines += [table(["Loop", "Load", "Crossing", "Phase margin"], rows), ""]
+    lines += [list_table(["Loop", "Load", "Crossing", "Phase margin"], rows), ""]
 
     for loop, title, text in (
             ("outer", "Outer loop", "The dominant pole lies below the fitted band, where the fit places it from "
@@ -587,7 +581,7 @@ def write_page(values, loops, commit, date):
             if load == LOADS[0]:
                 text += " A doublet is a pole and a zero within 5% of each other in the s-plane."
             lines += [wrap(text), ""]
-            lines += [table(["Root", "Frequency", "Damping", "Half plane", "Note"], root_rows(fit)), ""]
+            lines += [list_table(["Root", "Frequency", "Damping", "Half plane", "Note"], root_rows(fit)), ""]
 
     unstable = [f"{load[:-1]} pF from the {loop} loop" for load in LOADS for loop in ("outer", "inner")
                 if np.any(loops[loop, load]["fit"].closed_loop_poles().real > 0)]
@@ -601,7 +595,7 @@ def write_page(values, loops, commit, date):
         for loop, name in (("outer", "outer"), ("inner", "inner Miller")):
             roots = describe(loops[loop, load]["fit"].closed_loop_poles())
             rows.append([f"{load[:-1]} pF", f"from the {name} loop", "; ".join(root_text(root) for root in roots)])
-    lines += [table(["Load", "Fit", "Poles below " + hertz(LISTED_BELOW)], rows), ""]
+    lines += [list_table(["Load", "Fit", "Poles below " + hertz(LISTED_BELOW)], rows), ""]
     DOCUMENT.write_text("\n".join(lines))
 
 

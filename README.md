@@ -6,15 +6,21 @@ set by G[1:0], onto a shared line of 100 to 500 pF in parallel with 20 kOhm.
 It runs from 1.62 to 1.98 V on 1.8 V devices, from -10 to 110 C junction. The
 amplifier has three stages with dual-active-capacitance reversed nested Miller
 compensation (DACRNM paper, Section II). The circuits are hand-written SPICE,
-one block a file, simulated in ngspice on the kit's models.
+one block a file, simulated in ngspice on the kit's models. The core (the first
+stage with Cm1, the gma path and Cm2) is drawn by a Magic script, checked by
+DRC and LVS, and simulated after capacitance extraction.
+
+Ra on the gma path is a res_high_po resistor. HOLD keeps the second stage low
+from the start of a supply ramp or of EN until about half a microsecond after
+the bias has risen, so that OUT comes up without a spike on the shared line.
 
 ```
             +------------------------------ riba_amp -------------------------------+
- IN --1k--> | INP  riba_core              N1   riba_stage2   N2      riba_output    |--+--> OUT
+ IN --1k--> | INP  riba_core (drawn)      N1   riba_stage2   N2      riba_output    |--+--> OUT
             | INN  PMOS folded cascode ----+---> M9 CS  ------+----> M11 M12 M13    |  |   100-500 pF
-            |      gmb = cascode M6        |   gma M15-M17 -- Cm2 (NA to N2)        |  |   || 20 kOhm
+            |      gmb = cascode M6        |   gma M15, Ra -- Cm2 (NA to N2)        |  |   || 20 kOhm
             |      Cm1 from OUT to NB      +--------------------------> M14 ff      |  |
-            |  riba_bias: beta multiplier, start-up -> VBP VBPC VBNC VBN           |  |
+            |  riba_bias: beta multiplier, start-up -> VBP VBPC VBNC VBN, HOLD     |  |
             +-----------------------------------------------------------------------+  |
    FB <-- riba_divider: 30 res_high_po units, switches at taps 30/24/20/15, 4 pF lead <--+
    G1 G0 EN --> riba_decode --> S0..S3, ENB
@@ -32,57 +38,83 @@ one block a file, simulated in ngspice on the kit's models.
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), taken by
-`.ci/run` on a clean clone of commit b72fae4 on 2026-12-25, which ended in
-SIGNOFF OPEN. Each is the worst over the corners tt, ss_cold, ss_hot, ff_cold
-and ff_hot, at the corner named. The first fourteen rows are the
-specification's, and the rest are the project's own.
+The figures below were taken by `.ci/run` on a clean clone of commit a83874d
+on 2026-12-25, which ended in SIGNOFF OPEN for `signoff/riba.toml` and SIGNOFF
+PASS for `signoff/riba_core.toml`. Each is the worst over the corners tt,
+ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Every testbench runs
+the extracted core (capacitance only) with the other blocks as schematics. The
+first sixteen rows are the specification's, and the rest are the project's
+own.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
 | Input offset sigma, 30 samples | 1.5 mV max | 1.14 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 | 0.4% max | 0.014% | ff_hot | met |
-| Gain error 3 sigma, G = 1.25 | 0.4% max | 0.13% | ff_hot | met |
-| Gain error 3 sigma, G = 1.5 | 0.4% max | 0.16% | ff_hot | met |
-| Gain error 3 sigma, G = 2 | 0.4% max | 0.24% | ff_hot | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 117 dB | ff_hot | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.88 MHz | ss_cold | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 50.4 deg | ff_hot, 500 pF | met |
-| 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 1.32 us | ss_cold | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 461 uA | tt | met |
-| PSRR at 100 kHz (stretch) | 40 dB min | 58.1 dB | ss_hot | met |
-| Function error after a supply ramp, typical | 0.5% max | 0.049% | tt | met |
-| Function error after a supply ramp | 0.5% max | 0.34% | ff_hot, IN 0.2 V | met |
-| Start-up after a 1 us or 1 ms ramp | 20 us max | 3.3 us | ss_cold, 1 us | met |
+| Gain error 3 sigma, G = 1 | 0.4% max | 0.038% | ff_hot | met |
+| Gain error 3 sigma, G = 1.25 | 0.4% max | 0.075% | ff_hot | met |
+| Gain error 3 sigma, G = 1.5 | 0.4% max | 0.096% | ff_hot | met |
+| Gain error 3 sigma, G = 2 | 0.4% max | 0.145% | ff_hot | met |
+| Open-loop DC gain, 20 kOhm | 85 dB min | 115 dB | ff_hot | met |
+| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.52 MHz | ss_cold | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 51.5 deg | ff_hot, 500 pF | met |
+| Phase margin, G = 1, 100 to 500 pF, core configuration | 50 deg min | 51.5 deg | ff_hot, 500 pF | met |
+| 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.82 us | ss_cold | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 480 uA | tt | met |
+| PSRR at 100 kHz (stretch) | 40 dB min | 56.8 dB | ss_cold | met |
+| Function error after a supply ramp, typical | 0.5% max | 0.104% | tt | met |
+| Function error after a supply ramp | 0.5% max | 0.365% | ff_hot | met |
+| Start-up after a 1 us or 1 ms ramp | 20 us max | 3.4 us | ss_cold, 1 us | met |
 | Model unity-gain frequency against transistors | 15% max |  |  | pending, no model yet |
-| 1% settling, 400 mV step, G = 2, 100 pF | 2 us max | limit cycle | tt, ss_cold, ss_hot, ff_cold | missed, pending |
-| Phase margin, G = 1.25 to 2, 100 and 500 pF | 50 deg min | 55.8 deg | ff_hot, G = 1.25, 500 pF | met |
-| Open-loop DC gain, IN 0.2 and 0.6 V, G = 1 and 2 | 85 dB min | 110 dB | ff_hot, IN 0.2 V | met |
-| Ringing of a 40 mV step, every code and load | 2 us max | 0.45 us | ss_cold, 220 pF, G = 2 | met |
-| OUT within 0.5% of 0.8 V after start-up | 0.5% max | 0.15% | ff_hot, 1 ms | met |
-| Supply current with EN low | 5 uA max | 0.48 uA | ff_hot | met |
+| 1% settling, 400 mV step, G = 2, 100 and 220 pF | 2 us max | 0.84 us | ss_cold, 220 pF | met |
+| 100 uA load steps, back within 1% of 0.8 V, 100 to 500 pF | 2 us max | 0 us | every corner | met |
+| 100 uA load steps, OUT peak to peak at the end | 1 mV max | 0.0001 mV | ss_hot, 100 pF | met |
+| Inner-loop phase margin, 100 to 500 pF (stretch) | 45 deg min | 20.4 deg | ss_cold, 100 pF | missed, pending |
+| Phase margin, G = 1.25 to 2, 100 and 500 pF | 50 deg min | 57.0 deg | ff_hot, G = 1.25, 500 pF | met |
+| Open-loop DC gain, IN 0.2 and 0.6 V, G = 1 and 2 | 85 dB min | 111 dB | ff_hot, IN 0.2 V | met |
+| Ringing of a 40 mV step, every code and load | 2 us max | 0.50 us | ss_cold, 100 pF, G = 2 | met |
+| OUT within 0.5% of 0.8 V after start-up | 0.5% max | 0.143% | ff_hot, 1 ms | met |
+| OUT peak after a supply ramp, 500 pF | 10% max | 5.6% | ff_hot, 1 us | met |
+| OUT peak after a supply ramp, 100 pF | 10% max | 0.02% | ss_cold, 1 us | met |
+| Supply current with EN low | 5 uA max | 0.49 uA | ff_hot | met |
 | OUT with EN low | 10 mV max | 0.27 mV | ff_hot | met |
-| Time from EN rising to OUT within 1% | 20 us max | 3.1 us | ss_cold | met |
-| Phase margin, G = 1, 500 pF, ff, 110 C, 1.62 V | 50 deg min | 45.6 deg | ff_hot at 1.62 V | missed, pending |
+| Time from EN rising to OUT within 1% | 20 us max | 3.7 us | ss_cold | met |
+| OUT peak after EN rises, 500 pF | 10% max | 5.6% | ff_hot | met |
+| OUT peak after EN rises, 100 pF | 10% max | 0.02% | ss_cold | met |
+| Phase margin, G = 1, 500 pF, ff, 110 C, 1.62 V | 50 deg min | 49.3 deg | ff_hot at 1.62 V | missed, pending |
 
-The light-load settling row is missed because a large step into 100 pF
-starts a limit cycle near 40 MHz. It is listed in `signoff/pending` and
-described under Design failures, with the attempts made so far. The last row
-is a crossing of the ranges that the locked corners leave out, added after the
-crossings run (`make crossings` on commit 888959c, see Crossings); its figure
-is from that run.
+The unity-gain frequency and the phase margin at ff_hot each meet their limit
+by about 1 to 3%. They are the two ends of the inner Miller loop's window (see
+the compensation note and the design failures), and the crossings of the
+ranges (`make crossings` on commit 58e9282, see Crossings) miss both at
+the extremes of the passives, which the pending list carries. The inner-loop
+margin is a stretch row that guides the design; the large-step, load-step and
+ringing rows, each simulated with a 0.5 ns maximum step, gate and are met at
+every corner and load.
+
+## Core layout
+
+`layout/riba_core.tcl` draws the core from the kit's device generators: the
+input pair as a common-centroid array with a dummy at each end of every row,
+the fold sinks and the load mirror as common-centroid pairs of rows, the
+cascodes interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra
+above the wells, and guard rings on every well and on the substrate. Every
+port is labelled on metal 3 at the top of its trunk. The cell is 89,043 um2.
+`signoff/riba_core.toml` checks it (DRC, LVS, capacitance extraction) and holds
+the phase margin with the extracted core in the whole loop, and
+`signoff/riba.toml` runs every testbench with the extracted core.
+
+![Core layout](layout/riba_core.png)
 
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Python 3 and make. Only a run that ends in SIGNOFF PASS
-is signed off. A run that ends in SIGNOFF OPEN has failed only on rows listed in
-`signoff/pending`, which CI prints.
+together with ngspice, Magic, Python 3 and make. Only a run that ends in
+SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on
+rows listed in `signoff/pending`, which CI prints.
 
 ## Use
 
-The main job, the whole-circuit function bench at the typical corner, printing
-its figures:
+The main job, the whole-circuit function testbench at the typical corner,
+printing its figures:
 
     make function
 
@@ -90,21 +122,32 @@ The tests of the project's own measurements:
 
     make test
 
-`make signoff` runs `signoff run` on every configuration in `signoff/`, and
-`make sim BENCH=loop CORNER=ss_cold` runs one bench at one corner while
-designing. CI runs `.ci/run`, which installs what is missing, then runs
-`make test` and `make signoff`.
+`make layout` writes the core's GDS into `build/layout/` and `make picture`
+its PNG. `make signoff` runs `signoff run` on every configuration in
+`signoff/`, and `make sim BENCH=loop CORNER=ss_cold` runs one testbench at one
+corner while designing. CI runs `.ci/run`, which installs what is missing,
+then runs `make test` and `make signoff`.
+
+Runs outside CI, each of which writes a page under `doc/`:
+
+| Target | Page | What it runs |
+| --- | --- | --- |
+| `make crossings` | Crossings | loop, offset, function and start-up over the 24 crossings of the ranges |
+| `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
+| `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
 
 ## Layout of the tree
 
 | Folder | Contents |
 | --- | --- |
 | `circuits/` | one subcircuit a file, and the levels `riba_amp` and `riba` |
-| `bench/` | ngspice testbenches, one a figure group, and the shared loop-gain and settling measurements |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `runs/` | the configuration of the crossings, run by hand with `make crossings` |
-| `tests/` | tests of the measurements, with their input decks in `tests/cases/` |
-| `doc/` | design review, compensation note, design failures and crossings |
+| `layout/` | the Magic script of the core and its picture |
+| `bench/` | ngspice testbenches, one a figure group, and the shared measurements |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `runs/` | the configurations of the runs outside CI |
+| `scripts/` | the generators of the crossings, operating-point and pole-zero pages |
+| `tests/` | tests of the measurements with their decks in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | design review, compensation note, design failures and the generated pages |
 
 The reference paper is cited as M. Jalalifar, M. Yavari and F. Raissi, "A
 Novel Topology in Reversed Nested Miller Compensation Using Dual-Active
