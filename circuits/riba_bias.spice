@@ -35,7 +35,7 @@ XMS5 VBPC SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.5
 * the second stage is held low until the whole bias has settled, or out runs up to the rail while n1 is still
 * far from its operating point, and cm2 couples a fast supply ramp into n2
 XRH EN HOLD VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 0.9 mohm from en, so hold rises with the supply
-XMHD HOLD VBND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so a vbn of 0.6 V at ss_cold still beats xrh
+XMHD HOLD VBND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so it pulls hold low against xrh soon after vbnd rises, at ss_cold too
 XRD VBN VBND VSS sky130_fd_pr__res_high_po w=0.35 l=500
 XCD VBND VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, with xrd a 0.45 us delay
 
