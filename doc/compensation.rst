@@ -56,10 +56,10 @@ it, and the inner loop at 500 pF keeps only a few degrees. The closed-loop
 response then peaks by about 8 dB at 12 MHz (design failures, section
 Large-step limit cycle at 100 and 220 pF).
 
-Ra is a resistor, not the diode of the paper's Fig. 2. A diode on NA turns off
-whenever Cm2 pulls NA up, and the ac-boosting gain then rises during large
-swings, which kept the amplifier in a limit cycle after large steps at 100 and
-220 pF.
+Ra is a resistor, not the diode of the paper's circuit (DACRNM paper, Section
+III). A diode on NA turns off whenever Cm2 pulls NA up, and the ac-boosting
+gain then rises during large swings, which kept the amplifier in a limit cycle
+after large steps at 100 and 220 pF.
 
 Inner Miller loop
 -----------------

@@ -106,7 +106,7 @@ in design-time runs outside the project's configuration.
    ss_cold (the earlier record of this failure).
 2. Cm2 of 2 pF with M17 five times wider. Still cycled at 100 pF at tt and
    ss_cold and at 220 pF at ss_cold. The inner-loop margin at 500 pF fell
-   from 48 to 20 degrees at ff_hot.
+   from 53 to 20 degrees at ff_hot.
 3. Cm2 of 1 pF, M16 removed and M17 carrying all of M15's current (about half
    the ac-boosting gain). 100 pF settled at tt, but 220 pF at tt and 100 and
    220 pF at ss_cold still cycled, and the outer loop at ff_hot and 500 pF
@@ -148,7 +148,7 @@ pole and zero map) against the 100 pF crossing (near 40 MHz), and by the
 unity-gain frequency spread of about 1.8 between ss_cold and ff_hot, which
 comes from res_high_po and the MIM moving together. Closing it needs gmb near
 20 gm1 (now about 10), which costs offset and supply current in the fold
-sinks and the load mirror. The margins are given in the compensation note.
+sinks and the load mirror. The margins reached are given in the README.
 
 Headroom at the crossings
 -------------------------
@@ -191,7 +191,8 @@ Attempts, in design-time runs at tt and 500 pF unless noted:
    500 pF, but 21% at tt and 100 pF, 78% at ff_hot and 100 pF, and 120% after
    a 1 us ramp.
 4. A soft start on the gate of M10 (ideal RC of 0.25 to 1 us). 4% at ff_hot
-   and 100 pF after EN, but 17 to 60% after a 1 us supply ramp.
+   and 100 pF after EN, but 47 to 100% at tt and 100 pF after a 1 us supply
+   ramp.
 5. HOLD from the bias holds N2 low through XMH. It follows EN through a
    0.9 MOhm resistor, so it is high from the start of a supply ramp, and is
    pulled low by XMHD once VBN, delayed by 0.45 us, has risen. With 3, this

@@ -38,8 +38,8 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
 
 ## Results
 
-The figures below were taken by `.ci/run` on a clean clone of commit a83874d
-on 2026-12-25, which ended in SIGNOFF OPEN for `signoff/riba.toml` and SIGNOFF
+The figures below were taken by `.ci/run` on clean clones of commits a83874d
+and b22c4d8 on 2026-12-25 (the same figures in both), which ended in SIGNOFF OPEN for `signoff/riba.toml` and SIGNOFF
 PASS for `signoff/riba_core.toml`. Each is the worst over the corners tt,
 ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Every testbench runs
 the extracted core (capacitance only) with the other blocks as schematics. The
