@@ -5,10 +5,11 @@ import re
 import sys
 from pathlib import Path
 
+import show_table
+
 BEGIN = "headroom table begin"
 END = "headroom table end"
 PARAMETERS = ("id", "vgs", "vds", "vdsat", "vth")
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FET = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 
 # devices that are never meant to be in saturation
@@ -32,35 +33,8 @@ class HeadroomError(Exception):
 
 def read_table(log):
     """Operating points from the show table between the bench's markers, by instance path."""
-    lines = log.splitlines()
-    if lines.count(BEGIN) != 1 or lines.count(END) != 1:
-        raise HeadroomError("the log holds no single operating-point table")
-    begin, end = lines.index(BEGIN), lines.index(END)
-    if end < begin:
-        raise HeadroomError("the operating-point table ends before it begins")
-
-    table = {}
-    current = None
-    for number, line in enumerate(lines[begin + 1:end], begin + 2):
-        if not line.strip():
-            continue
-        device = re.fullmatch(r"m\.(\S+)\.m\w+:", line)
-        model = re.fullmatch(r"\s+model\s+=\s+\S+", line)
-        value = re.fullmatch(rf"\s+(\w+)\s+({NUMBER})", line)
-        if device:
-            current = device.group(1).lower()
-            if current in table:
-                raise HeadroomError(f"line {number}: {current} is listed twice")
-            table[current] = {}
-        elif model and current is not None:
-            continue
-        elif value and current is not None and value.group(1) in PARAMETERS:
-            figure = float(value.group(2))
-            if not math.isfinite(figure):
-                raise HeadroomError(f"line {number}: {value.group(1)} of {current} is not a number")
-            table[current][value.group(1)] = figure
-        else:
-            raise HeadroomError(f"line {number} is not part of a show table: {line.strip()!r}")
+    lines, first = show_table.between(log, BEGIN, END, HeadroomError)
+    table = show_table.read(lines, first, r"m\.(\S+)\.m\w+:", HeadroomError, PARAMETERS)
 
     for path, values in table.items():
         missing = [name for name in PARAMETERS if name not in values]

@@ -10,6 +10,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import headroom  # noqa: E402
+import show_table  # noqa: E402
 from rst import list_table  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -62,7 +63,7 @@ def case_name(vin, gcode):
 def read_run(folder):
     log = (folder / "run.log").read_text(errors="replace")
     judged, skipped = headroom.margins(log, folder / "run.sp")
-    output = re.findall(rf"(?m)^out_v\s*=\s*({headroom.NUMBER})\s*$", log)
+    output = re.findall(rf"(?m)^out_v\s*=\s*({show_table.NUMBER})\s*$", log)
     if len(output) != 1:
         raise headroom.HeadroomError(f"{folder}: no single out_v in run.log")
     return judged, skipped, float(output[0])

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from rst import list_table
+import show_table
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "pole_zero.toml"
@@ -262,29 +263,8 @@ def describe(roots, below=LISTED_BELOW):
 
 def read_show(log):
     """Device tables between the bench's markers, as {path: {parameter: value}}."""
-    lines = log.splitlines()
-    begin, end = "small-signal table begin", "small-signal table end"
-    if lines.count(begin) != 1 or lines.count(end) != 1 or lines.index(end) < lines.index(begin):
-        raise MapError("the log holds no single small-signal table")
-    table, current = {}, None
-    for number, line in enumerate(lines[lines.index(begin) + 1:lines.index(end)], lines.index(begin) + 2):
-        if not line.strip():
-            continue
-        device = re.fullmatch(r"(\S+):", line)
-        value = re.fullmatch(rf"\s*(\w+)\s+({NUMBER})", line)
-        if device:
-            current = device.group(1).lower()
-            table[current] = {}
-        elif re.fullmatch(r"\s*model\s+=\s+\S+", line):
-            continue
-        elif value and current is not None:
-            figure = float(value.group(2))
-            if not math.isfinite(figure):
-                raise MapError(f"line {number}: {value.group(1)} of {current} is not a number")
-            table[current][value.group(1)] = figure
-        else:
-            raise MapError(f"line {number} is not part of a show table: {line.strip()!r}")
-    return table
+    lines, first = show_table.between(log, "small-signal table begin", "small-signal table end", MapError)
+    return show_table.read(lines, first, r"(\S+):", MapError)
 
 
 def printed(log, name):
