@@ -21,6 +21,9 @@ IPROBE 0 OUT dc 0 ac 0
 .control
 save v(out) i(vprobe)
 .include loopgain.inc
+set wr_singlescale
+set wr_vecnames
+wrdata inner_loop.txt loop_gain
 .include margin.inc
 print ugf_mhz pm_deg
 .endc

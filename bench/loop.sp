@@ -27,6 +27,9 @@ save v(out) v(line) v(fb) i(vprobe)
 op
 let beta = v(fb)/v(line)
 .include loopgain.inc
+set wr_singlescale
+set wr_vecnames
+wrdata outer_loop.txt loop_gain
 meas ac dc_gain_db find loop_db at=0.1
 meas ac ugf when loop_db=0 fall=1
 meas ac phase_first find loop_deg when loop_db=0 fall=1

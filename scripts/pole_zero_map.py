@@ -18,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "pole_zero.toml"
 OUT = ROOT / "build" / "pole_zero"
 DOCUMENT = ROOT / "doc" / "pole_zero_map.rst"
-BENCHES = ("pole_zero_op", "pole_zero_outer", "pole_zero_inner")
+BENCHES = ("pole_zero_op", "loop", "inner")
+LOOP_BENCHES = {"outer": "loop", "inner": "inner"}
 LOADS = ("100p", "500p")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -267,11 +268,18 @@ def read_show(log):
     return show_table.read(lines, first, r"(\S+):", MapError)
 
 
-def printed(log, name):
+def printed_all(log, name):
     values = re.findall(rf"(?m)^{name}\s*=\s*({NUMBER})\s*$", log)
+    if not values:
+        raise MapError(f"no value printed as {name}")
+    return [float(value) for value in values]
+
+
+def printed(log, name):
+    values = printed_all(log, name)
     if len(values) != 1:
         raise MapError(f"{len(values)} values printed as {name}, not one")
-    return float(values[0])
+    return values[0]
 
 
 def mos(table, key):
@@ -432,7 +440,8 @@ INTRODUCTION = [
     "the schematic at tt (1.8 V, 27 C), G = 1, IN at 0.4 V and 20 kOhm in parallel with the load. "
     "``make pole-zero`` runs the three testbenches of ``runs/pole_zero.toml`` and writes this page.",
     "The outer loop is cut between OUT and the divider, and the inner Miller loop in the Cm1 branch at the core's "
-    "OUT port with the outer loop closed, each with a Tian probe as in the loop and inner-loop testbenches. Each "
+    "OUT port with the outer loop closed, each with a Tian probe, by the loop and inner-loop testbenches of the "
+    "sign-off configuration, which write their loop gains for the fit. Each "
     "complex loop gain from {low} to {high} is fitted by a sum of partial fractions (relaxed vector fitting, "
     "weighted by the inverse magnitude). The order is the lowest that brings the rms relative error under "
     "{tolerance:.2g}%, up to {max_order}, and a fit that misses by more than {failure:.2g}% stops the run. Poles "
@@ -592,14 +601,15 @@ def read_runs():
     loops = {}
     for loop in ("outer", "inner"):
         for load in LOADS:
-            folder = run_folder(f"pole_zero_{loop}", load)
+            folder = run_folder(LOOP_BENCHES[loop], load)
             run_log = (folder / "run.log").read_text(errors="replace")
             frequency, data = read_loop(folder / f"{loop}_loop.txt")
             fit = fit_loop(frequency, data)
             if fit.error > FAILURE:
                 raise MapError(f"{loop} loop at {load}F: best fit misses by {100 * fit.error:.2g}%")
+            # the loop testbench prints the margin at its first and at its last crossing
             loops[loop, load] = {"fit": fit, "ugf_mhz": printed(run_log, "ugf_mhz"),
-                                 "pm_deg": printed(run_log, "pm_deg")}
+                                 "pm_deg": min(printed_all(run_log, "pm_deg"))}
     return values, loops
 
 
