@@ -26,17 +26,17 @@ let off_out_mv = 1000*abs(out_off)
 print off_ua off_out_mv
 
 * en rising, rerun from the same en-low operating point
-alterparam en_time = 1u
+alterparam en_time = 0.2u
 reset
-tran 0.5n 24u 0 0.5n
+tran 0.5n 23.2u 0 0.5n
 let error = abs(v(out) - 0.8)
-meas tran band_entry when error=0.008 cross=last from=1u to=24u
-let on_us = (band_entry - 1u)*1e6
+meas tran band_entry when error=0.008 cross=last from=0.2u to=23.2u
+let on_us = (band_entry - 0.2u)*1e6
 print on_us
 
 let target = 0.8
-let peak_start = 1u
-let peak_end = 24u
+let peak_start = 0.2u
+let peak_end = 23.2u
 .include peak.inc
 print peak_pct
 .endc

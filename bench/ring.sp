@@ -3,19 +3,19 @@
 .include ../circuits/riba_amp.spice
 .param vdd=1.8 cload=500p gcode=0
 
-VIN SRC 0 pwl(0 0.4 1u 0.4 1.01u 0.44)
+VIN SRC 0 pwl(0 0.4 0.2u 0.4 0.21u 0.44)
 .include drive.inc
 .include dut.inc
 
 * a 5% band of the step, so that only ringing that lasts is counted
 .control
 save v(out)
-tran 0.5n 4u 0 0.5n
-meas tran start_level find v(out) at=0.99u
-meas tran end_level find v(out) at=3.99u
+tran 0.5n 3.2u 0 0.5n
+meas tran start_level find v(out) at=0.19u
+meas tran end_level find v(out) at=3.19u
 let band = 0.05*abs(end_level - start_level)
-let window_start = 1u
-let window_end = 3.99u
+let window_start = 0.2u
+let window_end = 3.19u
 .include settling.inc
 let ring_us = settle_us
 print ring_us

@@ -17,14 +17,10 @@ CL OUT 0 {cload}
 VRAMP RAMP 0 {tramp}
 RRAMP RAMP 0 1k
 
-* a 0.5 ns limit over a 1 ms ramp would take hours, so a long ramp steps coarsely until 0.5 us before its end;
-* there a corner of vmark stops the coarse step, and a 400 MHz sine on ctrain then holds the truncation-error
-* step under 0.5 ns, in fewer steps than a train of breakpoints (checked below)
-VMARK MARK 0 pwl(0 0 {tramp > 100u ? tramp - 0.5u : 1} 0 {tramp > 100u ? tramp - 0.499u : 1.001} 1)
-RMARK MARK 0 1k
-VTRAIN TRAIN 0 sin(0 1 400meg {tramp > 100u ? tramp - 0.5u : 1})
-RTRAIN TRAIN TC 1k
-CTRAIN TC 0 1p
+* a 0.5 ns limit over a 1 ms ramp would take hours, so a long ramp steps coarsely until 0.5 us before
+* its end, and the train holds the step under 0.5 ns from there (checked below)
+.param train_start = {tramp > 100u ? tramp - 0.5u : 1}
+.include train.inc
 
 * out is judged against 0.8 V itself, so a circuit that never starts can't pass by settling at 0 V
 .control

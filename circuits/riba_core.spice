@@ -7,18 +7,18 @@ XM1 FA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2
 XM2 NB INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
 
 * fold sinks
-XM3 FA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ 110 uA at 3 uA per square keeps vdsat low at ff_hot
-XM4 NB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
+XM3 FA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=6 ad=43.5 as=58 pd=301.74 ps=402.32 $ 110 uA at 3 uA per square keeps vdsat low at ff_hot
+XM4 NB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=8 nf=6 ad=43.5 as=58 pd=301.74 ps=402.32
 
 * cascodes, xm6 is the current buffer gmb
-XM5 NM VBNC FA VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5 $ 90 uA in weak inversion; short, for less gate capacitance on nb
-XM6 N1 VBNC NB VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=10 ad=21.75 as=26.1 pd=152.9 ps=183.5
+XM5 NM VBNC FA VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=5 ad=26.1 as=26.1 pd=181.74 ps=181.74 $ 90 uA in weak inversion; short, for less gate capacitance on nb
+XM6 N1 VBNC NB VSS sky130_fd_pr__nfet_01v8 w=150 l=0.5 nf=5 ad=26.1 as=26.1 pd=181.74 ps=181.74
 
 * wide-swing load mirror
-XM7A PA NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9 $ 6 uA per square lowers its offset weight
-XM7B PB NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=8 ad=18.56 as=23.2 pd=130.3 ps=162.9
-XM8A NM VBPC PA VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2 $ long, so pb tracks pa although n1 sits 0.3 V below nm
-XM8B N1 VBPC PB VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=16 ad=52.2 as=58.73 pd=364.6 ps=410.2
+XM7A PA NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=4 ad=18.56 as=27.84 pd=129.16 ps=193.74 $ 6 uA per square lowers its offset weight
+XM7B PB NM VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=8 nf=4 ad=18.56 as=27.84 pd=129.16 ps=193.74
+XM8A NM VBPC PA VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=8 ad=52.2 as=65.25 pd=362.32 ps=452.9 $ long, so pb tracks pa although n1 sits 0.3 V below nm
+XM8B N1 VBPC PB VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=8 ad=52.2 as=65.25 pd=362.32 ps=452.9
 
 * gma path
 * ra is a resistor, not a diode: a diode on na turns off whenever cm2 pulls na up, and the

@@ -230,3 +230,26 @@ the other. The function error reads 0.520% at ff, high passives, 110 C and
 1.98 V, from a systematic input offset of -0.96 mV there. The short cascodes
 (150/0.5) carry a VDS that differs by about 0.6 V between M5 and M6. These
 cases are listed as pending.
+
+CI run time
+-----------
+
+The whole of CI took 12.6 to 14.6 minutes on 8 cores, against a 10-minute
+aim. Two causes were found by timing single runs at tt:
+
+1. The 1 ms supply ramp held its fine step with one 400 MHz sine. The
+   truncation-error step followed the sine's phase, so about a third of the
+   steps were rejected, and each run took 105 s (101,000 time points for
+   69,000 kept). Three 300 MHz sines 60 degrees apart (``bench/train.inc``)
+   keep the step near 0.45 ns with almost no rejections: 46 s and 54,000
+   time points, with the same figures.
+2. Magic extracts every finger as a device of its own, so the extracted core
+   held 117 transistors against 13 in the schematic, and device evaluation
+   took most of each run. A start-up run with the core's parallel fingers
+   merged (a scratch copy, for timing only) took 20 s against 43 s. The fold
+   sinks, cascodes, load mirror and load cascodes are now drawn with half as
+   many fingers of twice the width (75 transistors in the core), with the
+   same sizes, DRC, LVS and figures (ss_cold UGF 2.52 MHz, ff_hot phase
+   margin 51.8 degrees, one loop run each).
+
+The benches also start their steps at 0.2 us in place of 1 us.

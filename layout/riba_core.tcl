@@ -1,10 +1,10 @@
 # finger width, length and finger count of each device
 set tail           {15 2 4}
 set input_pair     {30 3 10}
-set sink           {30 8 10}
-set cascode        {15 0.5 10}
-set mirror         {16 8 8}
-set mirror_cascode {22.5 2 16}
+set sink           {50 8 6}
+set cascode        {30 0.5 5}
+set mirror         {32 8 4}
+set mirror_cascode {45 2 8}
 set gma_sink       {14.4 1 1}
 
 # ra width and length

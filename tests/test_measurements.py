@@ -146,10 +146,12 @@ class Peak(unittest.TestCase):
 
 class Steps(unittest.TestCase):
 
-    def test_sine_holds_the_step(self):
+    def test_train_holds_the_step(self):
         figures, log = run_ngspice("steps_sine.sp")
         self.assertLessEqual(figures["coarsest"], 0.5e-9, log)
         self.assertGreater(figures["coarsest"], 0.2e-9)
+        # 10.5 us at 0.5 ns is 21000 steps; one 400 MHz sine took 32742 here
+        self.assertLess(figures["points"], 28000)
 
     def test_coarse_run_fails(self):
         figures, log = run_ngspice("steps_coarse.sp")
