@@ -248,8 +248,9 @@ aim. Two causes were found by timing single runs at tt:
    took most of each run. A start-up run with the core's parallel fingers
    merged (a scratch copy, for timing only) took 20 s against 43 s. The fold
    sinks, cascodes, load mirror and load cascodes are now drawn with half as
-   many fingers of twice the width (75 transistors in the core), with the
-   same sizes, DRC, LVS and figures (ss_cold UGF 2.52 MHz, ff_hot phase
-   margin 51.8 degrees, one loop run each).
+   many fingers of twice the width (75 transistors in the core) and the
+   same total sizes. DRC and LVS pass, and one loop run at each end read
+   2.52 MHz at ss_cold and a phase margin of 51.8 degrees at ff_hot, against
+   2.52 MHz and 51.5 degrees before. A start-up run at tt now takes 33 s.
 
 The benches also start their steps at 0.2 us in place of 1 us.
