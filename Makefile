@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points pole-zero lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points pole-zero model-values model-check lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -39,6 +39,19 @@ operating-points:
 # tt on the schematic only, run by hand
 pole-zero:
 	python3 scripts/pole_zero_map.py -j $(JOBS)
+
+# the blocks' values for the model at the sweep's corners; signoff sim exits 1 on a missed row, which still
+# leaves the values
+model-values: layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) model --corner $$corner -j 1 --out build/model_values/$$corner || test $$? -eq 1 || exit 1; \
+	  mkdir -p build/model/$$corner; \
+	  cp build/model_values/$$corner/spec/model/$$corner/values.json build/model/$$corner/ || exit 1; \
+	done
+
+# the model at tt against the datasheet's typical unity-gain frequency; the Cm1 fault's own test
+model-check: layout
+	python3 scripts/model_check.py
 
 lock:
 	signoff lock

@@ -85,3 +85,50 @@ Lead capacitor
 A 4 pF lead capacitor in riba_divider (three MIM units) cancels the pole that
 the tap resistance (up to 10 kOhm at G = 2) makes with the input-pair gate on
 FB. At G = 1 the switch S0 shorts it.
+
+Model parameters
+----------------
+
+The real-number model (``model/riba.sv``) takes its poles, zeros, gain and
+slew from runs of the blocks at the corner in question, made by the model
+testbench of the sign-off configuration (``scripts/model_bench.py``). A DC
+operating point of the whole amplifier at G = 1 and IN 0.4 V sets the node
+voltages, and each block is then run in AC with its other ports held at
+those voltages by sources that also read the port currents.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Value
+     - Block run
+   * - gm1
+     - riba_core with riba_bias, differential input to the current into N1,
+       taken at the one-pole crossing gm1/(2 pi Cm1), where the load
+       mirror's pole and zero have cut it by about 8% at tt
+   * - R1
+     - riba_core, conductance at N1 at 1 kHz
+   * - Cm1, gmb
+     - riba_core, current into N1 for a voltage at OUT, which passes Cm1 and
+       the current buffer; Cm1 at 100 kHz, gmb from the buffer's corner
+       times Cm1
+   * - Cm2, Ra
+     - riba_core, impedance at N2 (Cm2 in series with Ra), at 100 kHz and
+       10 MHz
+   * - gma
+     - riba_core, current into N2 for a voltage at N1, divided by the share
+       of the M15 current that Cm2 passes
+   * - gm2, R2
+     - riba_stage2 with riba_bias, currents at N2
+   * - gm3, gmf, output conductance
+     - riba_output, currents at OUT for voltages at N2, N1 and OUT
+   * - C1
+     - the three blocks, capacitance at N1 at 1 MHz
+   * - Slew currents
+     - riba_core, current into N1 with 0.3 V across the input pair
+
+The model then uses the one-pole crossing gm1/Cm1, the dominant pole that it
+and the DC gain give, z1 and z2 of equations 5 and 6, and the pair of
+equation 7 at the load in question (``scripts/model_parameters.py``). The
+slew rates are the slew currents over Cm1. The buffer's corner is lower than
+gmb/Cm1 of the operating point because the capacitance at NB adds to Cm1
+there.

@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from model_parameters import model_parameters
+import model_sim
+
+ROOT = Path(__file__).resolve().parent.parent
+CELLS = ("riba_bias", "riba_core", "riba_stage2", "riba_output", "riba_divider", "riba_decode")
+SIMULATORS = ("icarus", "verilator")
+LOAD = 500e-12
+INPUT = 0.4
+SLEW_DRIVE = 0.3
+LOW = 1e3
+C1_AT = 1e6
+RA_AT = 10e6
+CROSSING_PASSES = 3
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class BenchError(Exception):
+    pass
+
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set; run this bench through signoff")
+    return value
+
+
+# ngspice
+
+def deck(title, body):
+    includes = [f".include {setting('HEADER')}", f".include {setting('NETLIST')}",
+                f".include {ROOT}/circuits/riba.spice", f".include {ROOT}/circuits/riba_amp.spice"]
+    return "\n".join([title, *includes, body.strip(), ".end", ""])
+
+
+def ngspice(name, text, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
+    if done.returncode or errors:
+        raise BenchError(f"ngspice failed on {name}.sp: {(errors or ['exit ' + str(done.returncode)])[0].strip()}")
+    return log
+
+
+def printed(log, name):
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*({NUMBER})\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"{name} was printed {len(found)} times, not once")
+    return float(found[0])
+
+
+def read_ac(path, names):
+    """Frequency and each complex vector of a wrdata file with a single scale."""
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if header[:1] != ["frequency"]:
+        raise BenchError(f"{path.name}: no frequency header")
+    rows = [line.split() for line in lines[1:] if line.strip()]
+    if not rows or any(len(row) != 1 + 2 * len(names) for row in rows):
+        raise BenchError(f"{path.name}: rows do not hold a frequency and {len(names)} complex vectors")
+    data = np.array(rows, dtype=float)
+    curves = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
+    return data[:, 0], curves
+
+
+def at(frequency, curve, where):
+    """A complex curve at one frequency, by interpolation on a log scale."""
+    if not frequency[0] <= where <= frequency[-1]:
+        raise BenchError(f"{where:g} Hz lies outside the sweep")
+    axis = np.log(frequency)
+    return np.interp(math.log(where), axis, curve.real) + 1j * np.interp(math.log(where), axis, curve.imag)
+
+
+# whole amplifier, dc only
+
+def operating_point(folder):
+    body = f"""
+VDD VDD 0 {{vdd}}
+VEN EN 0 {{vdd}}
+VIN SRC 0 {INPUT}
+RIN SRC IN 1k
+XDUT VDD 0 IN 0 0 EN OUT riba
+RL OUT 0 20k
+.control
+op
+let in_v = v(in)
+let out_v = v(out)
+let n1_v = v(xdut.xamp.n1)
+let n2_v = v(xdut.xamp.n2)
+let fb_v = v(xdut.fb)
+print in_v out_v n1_v n2_v fb_v
+.endc
+"""
+    log = ngspice("operating_point", deck("* riba operating point at g = 1", body), folder)
+    return {name: printed(log, name) for name in ("in_v", "out_v", "n1_v", "n2_v", "fb_v")}
+
+
+# first stage and compensation: riba_core with its bias, every other port held
+
+def first_stage(folder, point):
+    sweep = "ac dec 20 100 1g"
+    body = f"""
+VDD VDD 0 {{vdd}}
+XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias
+XCORE VDD 0 INP INN OUT N1 N2 VBP VBPC VBNC VBN riba_core
+VINP INP 0 dc {point['in_v']} ac 0
+VINN INN 0 dc {point['fb_v']} ac 0
+VOUT OUT 0 dc {point['out_v']} ac 0
+VN1 N1 0 dc {point['n1_v']} ac 0
+VN2 N2 0 dc {point['n2_v']} ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vn1) i(vn2)
+alter vinp ac = 0.5
+alter vinn ac = -0.5
+{sweep}
+wrdata input.txt i(vn1)
+alter vinp ac = 0
+alter vinn ac = 0
+alter vout ac = 1
+{sweep}
+wrdata output.txt i(vn1)
+alter vout ac = 0
+alter vn1 ac = 1
+{sweep}
+wrdata n1.txt i(vn1) i(vn2)
+alter vn1 ac = 0
+alter vn2 ac = 1
+{sweep}
+wrdata n2.txt i(vn2)
+dc vinp {point['in_v'] - SLEW_DRIVE} {point['in_v'] + SLEW_DRIVE} {2 * SLEW_DRIVE}
+let slew_low = i(vn1)[0]
+let slew_high = i(vn1)[1]
+print slew_low slew_high
+.endc
+"""
+    log = ngspice("first_stage", deck("* riba first stage and compensation", body), folder)
+    values = {}
+
+    # transconductance at the crossing, where the load mirror's doublet has taken its share
+    frequency, curves = read_ac(folder / "input.txt", ["i(vn1)"])
+    values["gm1_low"] = abs(at(frequency, curves["i(vn1)"], LOW))
+
+    # cm1 through the current buffer, and the buffer's corner gmb/cm1
+    frequency, curves = read_ac(folder / "output.txt", ["i(vn1)"])
+    through = np.abs(curves["i(vn1)"]) / (2 * np.pi * frequency)
+    values["cm1"] = float(np.interp(math.log(100e3), np.log(frequency), through))
+    below = np.nonzero(through < values["cm1"] / math.sqrt(2))[0]
+    below = below[frequency[below] > 100e3]
+    if not len(below):
+        raise BenchError("the current buffer shows no corner below 1 GHz")
+    corner = frequency[below[0]]
+    values["gmb"] = 2 * math.pi * corner * values["cm1"]
+
+    # n1: output resistance of the first stage, its share of c1, and the gma path into n2
+    frequency, curves = read_ac(folder / "n1.txt", ["i(vn1)", "i(vn2)"])
+    values["r1"] = 1 / abs(at(frequency, curves["i(vn1)"], LOW).real)
+    values["c1_core"] = abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)
+    n1_to_n2 = curves["i(vn2)"]
+
+    # n2: cm2 in series with ra
+    frequency, curves = read_ac(folder / "n2.txt", ["i(vn2)"])
+    impedance = 1 / at(frequency, curves["i(vn2)"], 100e3)
+    values["cm2"] = 1 / (2 * math.pi * 100e3 * abs(impedance.imag))
+    impedance = 1 / at(frequency, curves["i(vn2)"], RA_AT)
+    values["ra"] = abs(impedance.real)
+
+    # gma: m15's current reaches n2 through cm2 in the share ra/(ra + 1/(s cm2))
+    where = RA_AT
+    s = 2j * math.pi * where
+    share = values["ra"] / (values["ra"] + 1 / (s * values["cm2"]))
+    values["gma"] = abs(at(frequency, n1_to_n2, where) / share)
+
+    # slew currents that the first stage can put into cm1
+    values["slew_current_up"] = abs(printed(log, "slew_high"))
+    values["slew_current_down"] = abs(printed(log, "slew_low"))
+    return values, read_ac(folder / "input.txt", ["i(vn1)"])
+
+
+# second stage: riba_stage2 with its bias
+
+def second_stage(folder, point):
+    sweep = "ac dec 20 100 1g"
+    body = f"""
+VDD VDD 0 {{vdd}}
+XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias
+XSTAGE2 VDD 0 N1 N2 VBP 0 HOLD riba_stage2
+VN1 N1 0 dc {point['n1_v']} ac 0
+VN2 N2 0 dc {point['n2_v']} ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vn1) i(vn2)
+alter vn1 ac = 1
+{sweep}
+wrdata stage2_n1.txt i(vn1) i(vn2)
+alter vn1 ac = 0
+alter vn2 ac = 1
+{sweep}
+wrdata stage2_n2.txt i(vn2)
+.endc
+"""
+    ngspice("second_stage", deck("* riba second stage", body), folder)
+    frequency, curves = read_ac(folder / "stage2_n1.txt", ["i(vn1)", "i(vn2)"])
+    values = {"gm2": abs(at(frequency, curves["i(vn2)"], LOW)),
+              "c1_stage2": abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)}
+    frequency, curves = read_ac(folder / "stage2_n2.txt", ["i(vn2)"])
+    values["r2"] = 1 / abs(at(frequency, curves["i(vn2)"], LOW).real)
+    return values
+
+
+# output stage: riba_output, out held
+
+def output_stage(folder, point):
+    sweep = "ac dec 20 100 1g"
+    body = f"""
+VDD VDD 0 {{vdd}}
+XOUTPUT VDD 0 N1 N2 OUT VDD 0 riba_output
+VN1 N1 0 dc {point['n1_v']} ac 0
+VN2 N2 0 dc {point['n2_v']} ac 0
+VOUT OUT 0 dc {point['out_v']} ac 0
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vn1) i(vout)
+alter vn2 ac = 1
+{sweep}
+wrdata output_n2.txt i(vout)
+alter vn2 ac = 0
+alter vn1 ac = 1
+{sweep}
+wrdata output_n1.txt i(vn1) i(vout)
+alter vn1 ac = 0
+alter vout ac = 1
+{sweep}
+wrdata output_out.txt i(vout)
+.endc
+"""
+    ngspice("output_stage", deck("* riba output stage", body), folder)
+    frequency, curves = read_ac(folder / "output_n2.txt", ["i(vout)"])
+    values = {"gm3": abs(at(frequency, curves["i(vout)"], LOW))}
+    frequency, curves = read_ac(folder / "output_n1.txt", ["i(vn1)", "i(vout)"])
+    values["gmf"] = abs(at(frequency, curves["i(vout)"], LOW))
+    values["c1_output"] = abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)
+    frequency, curves = read_ac(folder / "output_out.txt", ["i(vout)"])
+    values["g_out"] = abs(at(frequency, curves["i(vout)"], LOW).real)
+    return values
+
+
+def crossing_gm1(values, input_curve):
+    """gm1 at the one-pole crossing gm1/(2 pi cm1), found again with the gm1 of each pass."""
+    frequency, curves = input_curve
+    gm1 = values["gm1_low"]
+    for _ in range(CROSSING_PASSES):
+        gm1 = abs(at(frequency, curves["i(vn1)"], gm1 / (2 * math.pi * values["cm1"])))
+    return gm1
+
+
+# transistors: the loop bench at g = 1 and 500 pF
+
+def transistor_ugf(folder):
+    kept = []
+    for line in (ROOT / "bench" / "loop.sp").read_text().split("\n")[1:]:
+        include = re.match(r"\.include\s+(\S+)", line, re.I)
+        if include:
+            name = Path(include[1]).name
+            if Path(name).stem not in CELLS:
+                kept.append(f".include {(ROOT / 'bench' / include[1]).resolve()}")
+            continue
+        if line.lower().startswith(".param"):
+            line = re.sub(r"\bvdd=\S+\s*", "", line)
+            line = re.sub(r"\bcload=\S+", "cload=500p", line)
+            line = re.sub(r"\bgcode=\S+", "gcode=0", line)
+        kept.append(line)
+    text = "\n".join(["* riba loop gain for the model comparison", f".include {setting('HEADER')}",
+                      f".include {setting('NETLIST')}", *kept])
+    log = ngspice("loop", text, folder)
+    found = re.findall(rf"(?m)^ugf_mhz\s*=\s*({NUMBER})\s*$", log)
+    if len(found) != 1:
+        raise BenchError(f"the loop bench printed ugf_mhz {len(found)} times")
+    return float(found[0]) * 1e6
+
+
+def main():
+    folder = Path(setting("DIR"))
+    point = operating_point(folder)
+    values, input_curve = first_stage(folder, point)
+    values |= second_stage(folder, point)
+    values |= output_stage(folder, point)
+    values["gm1"] = crossing_gm1(values, input_curve)
+    values["c1"] = values["c1_core"] + values["c1_stage2"] + values["c1_output"]
+    values["offset"] = point["out_v"] - point["in_v"]
+    values |= {f"op_{name}": value for name, value in point.items()}
+    (folder / "values.json").write_text(json.dumps(values, indent=1, sort_keys=True) + "\n")
+
+    parameters = model_parameters(values, LOAD)
+    (folder / "parameters.json").write_text(json.dumps(parameters, indent=1, sort_keys=True) + "\n")
+
+    transistors = transistor_ugf(folder)
+    summary = {"corner": setting("CORNER"), "transistor_ugf_hz": transistors, "parameters": parameters}
+    print(f"transistor_ugf_mhz = {transistors / 1e6:.6g}")
+    for simulator in SIMULATORS:
+        figures = model_sim.simulate("ugf", parameters, simulator, folder / simulator)
+        model = figures["ugf_hz"]
+        error = 100 * (model / transistors - 1)
+        summary[simulator] = {"ugf_hz": model, "ugf_error_pct": error}
+        print(f"model_ugf_mhz = {model / 1e6:.6g}")
+        print(f"ugf_error_pct = {error:.4g}")
+    (folder / "summary.json").write_text(json.dumps(summary, indent=1, sort_keys=True) + "\n")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model_sim.ModelError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        sys.exit(f"model bench: {error}")
