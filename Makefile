@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points pole-zero lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points pole-zero datasheet lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -39,6 +39,13 @@ operating-points:
 # tt on the schematic only, run by hand
 pole-zero:
 	python3 scripts/pole_zero_map.py -j $(JOBS)
+
+# run by hand after the final CI run, whose build/signoff the table reads and whose name RUN gives
+datasheet: layout
+	@test -n "$(RUN)" || { echo 'make datasheet needs RUN, for example RUN="CI of 1a2b3c4"' >&2; exit 1; }
+	signoff sim runs/datasheet.toml loop settle psrr_sweep noise -j $(JOBS) --corner tt --out build/datasheet
+	python3 scripts/datasheet.py --run "$(RUN)" --curves-run "make datasheet on $$(git describe --always --dirty)" \
+		$(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")
 
 lock:
 	signoff lock

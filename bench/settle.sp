@@ -10,6 +10,7 @@ VIN SRC 0 pwl(0 0.3 0.2u 0.3 0.21u 0.5 3.7u 0.5 3.71u 0.3)
 .control
 save v(out)
 tran 0.5n 7.2u 0 0.5n
+wrdata settle_step.txt v(out)
 let band = 0.004
 let window_start = 0.2u
 let window_end = 3.69u

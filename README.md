@@ -107,7 +107,8 @@ the phase margin with the extracted core in the whole loop, and
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Magic, Python 3 and make. Only a run that ends in
+together with ngspice, Magic, Python 3 and make. `make datasheet` also needs
+matplotlib (`python3 -m pip install matplotlib`). Only a run that ends in
 SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on
 rows listed in `signoff/pending`, which CI prints.
 
@@ -135,6 +136,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `make crossings` | Crossings | loop, offset, function and start-up over the 24 crossings of the ranges |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
+| `make datasheet RUN="CI of ..."` | Datasheet | loop, step, supply rejection and noise curves at tt, with the CI run's figures and the model's |
 
 ## Layout of the tree
 
