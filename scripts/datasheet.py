@@ -31,6 +31,8 @@ CONFIGURATIONS = {
 HEADER = ["row", "where", "value", "unit", "netlist"]
 WHERE = re.compile(r"(?P<corner>\w+)(?P<conditions>(?: \w+=\S+)*)(?:, (?P<statistic>.+))?")
 STATISTIC = re.compile(r"(?P<kind>sigma|3sigma|mean|sigma/mean) of (?P<samples>\d+) samples")
+# the model check of the Cm1 fault finds the typical figure by this label
+MODEL_UGF = "Unity-gain frequency of the model"
 MODEL_KEYS = ("icarus_ugf_mhz", "verilator_ugf_mhz", "transistor_ugf_mhz", "error_pct")
 SOURCE_EXPLAINED = ("Extracted core means the drawn core with its extracted capacitance, run together with the "
                     "bias, the second stage, the output stage, the divider and the decoder as schematics, "
@@ -330,19 +332,26 @@ def read_model(path):
     return summary
 
 
-def model_line(summary, corners):
+def model_lines(summary, corners):
+    """The model's unity-gain frequency, and its error against the transistors, over the corners."""
     missing = [corner for corner in corners if corner not in summary["corners"]]
     if missing:
         raise DatasheetError(f"model figures missing for {', '.join(missing)}")
     strays = [corner for corner in summary["corners"] if corner not in corners]
     if strays:
         raise DatasheetError(f"model figures for corners that are not signed off: {', '.join(strays)}")
-    errors = {corner: summary["corners"][corner]["error_pct"] for corner in corners}
-    low = min(errors, key=errors.get)
-    high = max(errors, key=errors.get)
-    figure = Figure("Model unity-gain frequency against the transistors", "error under Icarus and Verilator",
-                    "model", "model_ugf", "%")
-    return Line(figure, errors[low], low, errors.get("tt"), errors[high], high, "model")
+    figures = [
+        (Figure(MODEL_UGF, "G = 1, 500 pF, Icarus", "model", "model_ugf", "MHz"), "icarus_ugf_mhz"),
+        (Figure("Model unity-gain frequency against the transistors", "error under Icarus and Verilator",
+                "model", "model_ugf", "%"), "error_pct"),
+    ]
+    lines = []
+    for figure, key in figures:
+        values = {corner: summary["corners"][corner][key] for corner in corners}
+        low = min(values, key=values.get)
+        high = max(values, key=values.get)
+        lines.append(Line(figure, values[low], low, values.get("tt"), values[high], high, "model"))
+    return lines
 
 
 # curves and samples
@@ -680,7 +689,7 @@ def build(arguments):
                               for figure in figures]))
 
     model = read_model(arguments.model)
-    lines.append(("Model", [model_line(model, list(corners))]))
+    lines.append(("Model", model_lines(model, list(corners))))
     if not arguments.model_sweep.is_file():
         raise DatasheetError(f"{arguments.model_sweep}: missing, make model-sweep writes it")
     if not LAYOUT_PICTURE.is_file():

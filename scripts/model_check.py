@@ -17,36 +17,38 @@ class CheckError(Exception):
     pass
 
 
-def list_rows(text):
-    """The rows of every list-table in a page, each as its cells' text."""
-    rows, current = [], None
+def list_tables(text):
+    """Every list-table of a page, as its rows, each row as its cells' text."""
+    tables, rows, current = [], None, None
     for line in text.split("\n"):
-        start = re.match(r"\s*\* - (.*)$", line)
+        if line.startswith(".. list-table::"):
+            rows, current = [], None
+            tables.append(rows)
+            continue
+        start = re.match(r"\s+\* - (.*)$", line)
         cell = re.match(r"\s+- (.*)$", line)
+        if rows is None:
+            continue
         if start:
             current = [start[1].strip()]
             rows.append(current)
         elif cell and current is not None:
             current.append(cell[1].strip())
-        elif not line.strip() or not line.startswith(" "):
-            current = None
-    return rows
+        elif line.strip() and not line.startswith(" "):
+            rows, current = None, None
+    return tables
 
 
 def datasheet_typical(text):
-    """The typical model unity-gain frequency in MHz from the characteristics table of the datasheet."""
-    tables = [row for row in list_rows(text) if row and row[0].lower() == "parameter"]
-    if len(tables) != 1:
-        raise CheckError(f"the datasheet has {len(tables)} characteristics tables, not one")
-    header = tables[0]
-    found = [row for row in list_rows(text) if row and row[0].startswith(LABEL)]
+    """The typical model unity-gain frequency in MHz from the datasheet's characteristics."""
+    found = [(table[0], row) for table in list_tables(text) for row in table[1:] if row and row[0] == LABEL]
     if len(found) != 1:
         raise CheckError(f"the datasheet lists '{LABEL}' {len(found)} times, not once")
+    header, row = found[0]
     try:
-        typical = found[0][header.index("Typ")]
-        unit = found[0][header.index("Unit")]
+        typical, unit = row[header.index("Typ")], row[header.index("Unit")]
     except (ValueError, IndexError):
-        raise CheckError("the characteristics table has no Typ or Unit column for the model's row") from None
+        raise CheckError("the model's row has no Typ or Unit column") from None
     if unit != "MHz" or not re.fullmatch(r"[0-9.]+", typical):
         raise CheckError(f"the model's typical unity-gain frequency reads '{typical} {unit}', not a figure in MHz")
     return float(typical)

@@ -168,7 +168,10 @@ class Table(unittest.TestCase):
 class Model(unittest.TestCase):
 
     def test_summary(self):
-        line = datasheet.model_line(datasheet.read_model(MODEL), CORNERS)
+        frequency, line = datasheet.model_lines(datasheet.read_model(MODEL), CORNERS)
+        self.assertEqual(frequency.figure.parameter, datasheet.MODEL_UGF)
+        self.assertEqual((frequency.minimum, frequency.minimum_at), (2.6, "ss_cold"))
+        self.assertEqual(frequency.typical, 3.4)
         self.assertEqual((line.minimum, line.minimum_at), (-4.5, "ff_cold"))
         self.assertEqual(line.typical, 3.3)
         self.assertEqual((line.maximum, line.maximum_at), (3.3, "tt"))
@@ -182,7 +185,7 @@ class Model(unittest.TestCase):
         summary = json.loads(MODEL.read_text())
         del summary["corners"]["ss_hot"]
         with self.assertRaisesRegex(DatasheetError, "model figures missing for ss_hot"):
-            datasheet.model_line(summary, CORNERS)
+            datasheet.model_lines(summary, CORNERS)
 
     def test_missing_figure_fails(self):
         summary = json.loads(MODEL.read_text())
