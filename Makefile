@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points pole-zero lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points pole-zero model-sweep lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -39,6 +39,10 @@ operating-points:
 # tt on the schematic only, run by hand
 pole-zero:
 	python3 scripts/pole_zero_map.py -j $(JOBS)
+
+# icarus over every gain code and load at tt, ss_cold and ff_hot, from the values of make model-values
+model-sweep:
+	python3 scripts/model_sweep.py -j $(JOBS)
 
 lock:
 	signoff lock

@@ -104,12 +104,58 @@ the phase margin with the extracted core in the whole loop, and
 
 ![Core layout](layout/riba_core.png)
 
+## Model
+
+`model/riba.sv` is a real-number SystemVerilog model of RIBA for lane
+simulations. It runs under Icarus Verilog (`iverilog -g2012`) and Verilator
+(`verilator --binary --timing`), which print the same results. The module
+`riba` closes the loop around `riba_loop`, whose open-loop gain from the error
+IN + OFFSET_V - OUT/G to OUT is
+
+    T(s) = A0 (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + 2 ZETA s/wn + s^2/wn^2))
+
+with w = 2 pi f. The dominant section and the biquad of the pair and both
+zeros are each discretised by the bilinear transform at a fixed step, which
+the model times itself, so a user only connects the ports. The output of the
+dominant section is slew-limited, and the feedback takes OUT from the
+previous step. With EN low OUT is 0 V and every state is cleared.
+
+| Port | Type | Function |
+| --- | --- | --- |
+| in | input real | IN in volts |
+| g | input logic [1:0] | gain code, g[1] as G1 and g[0] as G0 |
+| en | input logic | high enables |
+| out | output real | OUT in volts |
+
+| Parameter | Unit | Meaning |
+| --- | --- | --- |
+| A0 | V/V | open-loop DC gain |
+| FP1_HZ | Hz | dominant pole |
+| FN_HZ, ZETA | Hz, 1 | natural frequency and damping of the pair (two real poles when ZETA is above 1) |
+| FZ1_HZ, FZ2_HZ | Hz | left-half-plane zeros |
+| SLEW_UP_V_PER_US, SLEW_DOWN_V_PER_US | V/us | slew of OUT in each direction |
+| OFFSET_V | V | input-referred offset |
+| STEP_PS | ps | update step, 500 by default |
+
+The defaults of the parameters are defined once, at the top of the file, and
+the testbenches take them too. Every parameter is set at compile time, with
+`iverilog -P TOP.NAME=value` or `verilator -GNAME=value`, where TOP is the
+testbench. `scripts/model_sim.py` compiles and runs one testbench under either
+simulator and returns its printed figures.
+
+| Testbench | What it does | Prints |
+| --- | --- | --- |
+| `riba_tb` | steps IN and toggles EN at every gain code, and fails unless OUT is within 0.5 mV of G (IN + OFFSET_V) 10 us after each event, 0 V with EN low, and finite | `worst_error_mv` |
+| `ugf_tb` | drives `riba_loop` with small tones and bisects for the frequency where the magnitude of T is 1 | `ugf_hz` |
+| `settle_tb` | steps OUT by 400 mV up and down at the gain code GAIN_CODE, as the transistor settle testbench does | `settle_up_us`, `settle_down_us` |
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Magic, Python 3 and make. Only a run that ends in
-SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on
-rows listed in `signoff/pending`, which CI prints.
+together with ngspice, Magic, Icarus Verilog 13, Verilator 5, Python 3 and
+make. The plot of the model sweep needs matplotlib (`python3 -m pip install matplotlib`).
+Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF
+OPEN has failed only on rows listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -135,6 +181,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `make crossings` | Crossings | loop, offset, function and start-up over the 24 crossings of the ranges |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
+| `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot |
 
 ## Layout of the tree
 
@@ -142,10 +189,11 @@ Runs outside CI, each of which writes a page under `doc/`:
 | --- | --- |
 | `circuits/` | one subcircuit a file, and the levels `riba_amp` and `riba` |
 | `layout/` | the Magic script of the core and its picture |
+| `model/` | the real-number model and its testbenches |
 | `bench/` | ngspice testbenches, one a figure group, and the shared measurements |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the configurations of the runs outside CI |
-| `scripts/` | the generators of the crossings, operating-point and pole-zero pages |
+| `scripts/` | the generators of the crossings, operating-point, pole-zero and model sweep pages, and the model's runner |
 | `tests/` | tests of the measurements with their decks in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | design review, compensation note, design failures and the generated pages |
 
