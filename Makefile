@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points pole-zero model-values model-check datasheet lock clean
+.PHONY: function sim test layout picture signoff crossings operating-points pole-zero model-values model-sweep model-check datasheet lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -48,6 +48,10 @@ model-values: layout
 	  mkdir -p build/model/$$corner; \
 	  cp build/model_values/$$corner/spec/model/$$corner/values.json build/model/$$corner/ || exit 1; \
 	done
+
+# icarus over every gain code and load at tt, ss_cold and ff_hot, from the values of make model-values
+model-sweep:
+	python3 scripts/model_sweep.py -j $(JOBS)
 
 # the model at tt against the datasheet's typical unity-gain frequency; the Cm1 fault's own test
 model-check: layout
