@@ -1,15 +1,15 @@
 `timescale 1ps/1ps
 
-// defaults, shared by the testbenches
-`define RIBA_A0 1.0e6
-`define RIBA_FP1_HZ 3.0
-`define RIBA_FN_HZ 15.0e6
-`define RIBA_ZETA 0.8
-`define RIBA_FZ1_HZ 50.0e6
-`define RIBA_FZ2_HZ 1.0e6
-`define RIBA_SLEW_UP_V_PER_US 2.0
-`define RIBA_SLEW_DOWN_V_PER_US 2.0
-`define RIBA_OFFSET_V 0.0
+// defaults, shared by the testbenches: the model testbench's figures at tt with 500 pF
+`define RIBA_A0 1.08e6
+`define RIBA_FP1_HZ 2.81
+`define RIBA_FN_HZ 4.75e6
+`define RIBA_ZETA 2.13
+`define RIBA_FZ1_HZ 33.6e6
+`define RIBA_FZ2_HZ 1.12e6
+`define RIBA_SLEW_UP_V_PER_US 2.70
+`define RIBA_SLEW_DOWN_V_PER_US 2.71
+`define RIBA_OFFSET_V -0.21e-3
 `define RIBA_STEP_PS 500.0
 
 module riba #(
@@ -41,7 +41,7 @@ module riba #(
     endcase
   endfunction
 
-  // out is the previous step's, a delay of 0.5 ns that costs under a degree at the few-MHz crossing
+  // out is the previous step's, a delay of 0.5 ns that costs about half a degree at the 3 MHz crossing
   assign err = in + OFFSET_V - beta(g) * out;
 
   riba_loop #(

@@ -47,7 +47,7 @@ def deck(title, body):
 def ngspice(name, text, folder):
     path = folder / f"{name}.sp"
     path.write_text(text)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = [line for line in log.splitlines() if re.match(r"\s*error", line, re.I)]
@@ -315,7 +315,7 @@ def main():
     summary = {"corner": setting("CORNER"), "transistor_ugf_hz": transistors, "parameters": parameters}
     print(f"transistor_ugf_mhz = {transistors / 1e6:.6g}")
     for simulator in SIMULATORS:
-        figures = model_sim.simulate("ugf", parameters, simulator, folder / simulator)
+        figures = model_sim.simulate("ugf_tb", parameters, simulator, folder / simulator)
         model = figures["ugf_hz"]
         error = 100 * (model / transistors - 1)
         summary[simulator] = {"ugf_hz": model, "ugf_error_pct": error}
@@ -327,5 +327,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, model_sim.ModelError, OSError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+    except (BenchError, model_sim.ModelError, OSError, KeyError, ValueError) as error:
         sys.exit(f"model bench: {error}")

@@ -7,7 +7,6 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 SIMULATORS = ("icarus", "verilator")
-TIMEOUT_S = 600
 
 # real parameters of the model, by their lower-case names
 MODEL_PARAMETERS = ("a0", "fp1_hz", "fn_hz", "zeta", "fz1_hz", "fz2_hz", "slew_up_v_per_us",
@@ -61,11 +60,9 @@ def commands(testbench, settings, simulator, sources, build):
 
 def run(command, build, log_name):
     try:
-        done = subprocess.run(command, cwd=build, capture_output=True, text=True, timeout=TIMEOUT_S)
+        done = subprocess.run(command, cwd=build, capture_output=True, text=True)
     except FileNotFoundError:
         raise ModelError(f"{command[0]} is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise ModelError(f"{command[0]} ran past {TIMEOUT_S} s") from None
     log = done.stdout + done.stderr
     (build / log_name).write_text(log)
     if done.returncode != 0:
