@@ -24,8 +24,12 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/riba_core.gds layout/riba_core.png
 
+# half as many runs again as cores: signoff splits its cores among the planted faults, and the start-up fault's
+# long runs would otherwise have two cores of the eight
 signoff: layout
-	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do signoff run $$config || exit 1; done
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	  signoff run $$config -j $$(( $$(nproc) * 3 / 2 )) || exit 1; \
+	done
 
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,
 # which the table marks, and the table fails on a figure that is missing
@@ -49,8 +53,12 @@ model-values: layout
 	  cp build/model_values/$$corner/spec/model/$$corner/values.json build/model/$$corner/ || exit 1; \
 	done
 
-# icarus over every gain code and load at tt, ss_cold and ff_hot, from the values of make model-values
-model-sweep:
+# icarus over every gain code and load at tt, ss_cold and ff_hot, from the values of make model-values, beside
+# the transistor settle testbench at the same corners
+model-sweep: layout
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) settle --corner $$corner -j $(JOBS) --out build/model/settle/$$corner || test $$? -eq 1 || exit 1; \
+	done
 	python3 scripts/model_sweep.py -j $(JOBS)
 
 # the model at tt against the datasheet's typical unity-gain frequency; the Cm1 fault's own test

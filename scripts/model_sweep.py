@@ -2,6 +2,7 @@
 import argparse
 import datetime
 import json
+import re
 import subprocess
 import sys
 import textwrap
@@ -21,9 +22,12 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 GAINS = {0: 1.0, 1: 1.25, 2: 1.5, 3: 2.0}
 LOADS_PF = (100, 150, 220, 330, 500)
 
-# the transistor settle testbench steps OUT at G = 2 into 500 pF
+# the transistor settle testbench steps OUT at G = 2, into 500 pF for the specification's row and 100 pF for the
+# project's; make model-sweep runs it at the sweep's corners
 TRANSISTOR_CODE = 3
-TRANSISTOR_LOAD_PF = 500
+TRANSISTOR_LOADS_PF = (500, 100)
+TRANSISTOR_RUNS = ROOT / "build" / "model" / "settle"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 INTRODUCTION = """\
 Model settling sweep
@@ -78,12 +82,12 @@ def sweep(values, model_parameters, folder=BUILD, codes=tuple(GAINS), loads_pf=L
         return dict(zip(points, pool.map(settle, points)))
 
 
-def compare_with_transistors(results, corner, transistor_up_us, transistor_down_us):
-    """Rows of the model's settling beside the transistor settle testbench's at the same corner."""
+def compare_with_transistors(results, corner, load_pf, transistor_up_us, transistor_down_us):
+    """Rows of the model's settling beside the transistor settle testbench's at the same corner and load."""
     rows = []
     for direction, index, transistor in (("up", 0, transistor_up_us), ("down", 1, transistor_down_us)):
-        model = results[corner, TRANSISTOR_CODE, TRANSISTOR_LOAD_PF][index]
-        rows.append([corner, f"G = 2, {TRANSISTOR_LOAD_PF} pF, {direction}", f"{model:.3f}",
+        model = results[corner, TRANSISTOR_CODE, load_pf][index]
+        rows.append([corner, f"G = 2, {load_pf} pF, {direction}", f"{model:.3f}",
                      "not run" if transistor is None else f"{transistor:.3f}"])
     return rows
 
@@ -154,32 +158,31 @@ def git(*arguments):
     return done.stdout.strip()
 
 
-def transistor_figures(texts):
-    """CORNER=UP,DOWN from the command line, in us."""
+def transistor_figures(folder=TRANSISTOR_RUNS):
+    """Settling up and down in us from the settle testbench's run logs, by (corner, load in pF)."""
     figures = {}
-    for text in texts:
-        corner, _, pair = text.partition("=")
-        try:
-            up, down = (float(word) for word in pair.split(","))
-        except ValueError:
-            raise SweepError(f"--transistor {text!r} is not CORNER=UP,DOWN") from None
-        if corner not in CORNERS:
-            raise SweepError(f"--transistor names the corner {corner!r}, not one of {', '.join(CORNERS)}")
-        figures[corner] = (up, down)
+    for corner in CORNERS:
+        for load in TRANSISTOR_LOADS_PF:
+            name = corner if load == 500 else f"{corner}_cload_{load}p"
+            log = folder / corner / "spec" / "settle" / name / "run.log"
+            if not log.is_file():
+                raise SweepError(f"{log} is missing; make model-sweep runs the settle testbench first")
+            found = re.findall(rf"(?m)^settle_us\s*=\s*({NUMBER})\s*$", log.read_text())
+            if len(found) != 2:
+                raise SweepError(f"{log} holds {len(found)} settling figures, not an up and a down")
+            figures[corner, load] = tuple(float(figure) for figure in found)
     return figures
 
 
 def main():
     parser = argparse.ArgumentParser(description="Settling of the model over every gain code and load.")
     parser.add_argument("-j", dest="jobs", type=int, default=2, help="simulations at a time")
-    parser.add_argument("--transistor", action="append", default=[], metavar="CORNER=UP,DOWN",
-                        help="settle testbench figures in us at G = 2 and 500 pF")
     parser.add_argument("--commit", help="commit of the run (default: HEAD)")
     parser.add_argument("--date", help="date of the run (default: today)")
     arguments = parser.parse_args()
 
     try:
-        transistors = transistor_figures(arguments.transistor)
+        transistors = transistor_figures()
         values = read_values(CORNERS)
         sys.path.insert(0, str(ROOT / "scripts"))
         try:
@@ -189,7 +192,8 @@ def main():
         results = sweep(values, model_parameters, jobs=arguments.jobs)
         comparisons = []
         for corner in CORNERS:
-            comparisons += compare_with_transistors(results, corner, *transistors.get(corner, (None, None)))
+            for load in TRANSISTOR_LOADS_PF:
+                comparisons += compare_with_transistors(results, corner, load, *transistors[corner, load])
         commit = arguments.commit or git("rev-parse", "--short", "HEAD")
         if not arguments.commit and git("status", "--porcelain", "--", "model", "scripts"):
             commit += " with local changes"

@@ -129,7 +129,7 @@ class Sweep(unittest.TestCase):
 
         # the pair falls with the load, so 500 pF rings longer
         self.assertNotEqual(results["tt", 3, 100], results["tt", 3, 500])
-        comparisons = model_sweep.compare_with_transistors(results, "tt", 0.8, None)
+        comparisons = model_sweep.compare_with_transistors(results, "tt", 500, 0.8, None)
         self.assertEqual([row[3] for row in comparisons], ["0.800", "not run"])
         with tempfile.TemporaryDirectory() as folder:
             page = Path(folder) / "model_sweep.rst"
