@@ -13,6 +13,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from rst import list_table
+import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 DOCUMENT = ROOT / "doc" / "datasheet.rst"
@@ -357,33 +358,7 @@ def model_lines(summary, corners):
 # curves and samples
 
 def read_columns(path, count, header=None, least=20):
-    """Rows of numbers from a wrdata file, with or without its line of vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    first = 0
-    if header is not None:
-        if not lines or lines[0].split() != header:
-            raise DatasheetError(f"{path}, line 1: not the header {' '.join(header)}")
-        first = 1
-    rows = []
-    for line_number, line in enumerate(lines[first:], first + 1):
-        words = line.split()
-        if len(words) != count:
-            raise DatasheetError(f"{path}, line {line_number}: {len(words)} columns, not {count}")
-        try:
-            row = [float(word) for word in words]
-        except ValueError:
-            raise DatasheetError(f"{path}, line {line_number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise DatasheetError(f"{path}, line {line_number}: not finite: {line.strip()!r}")
-        rows.append(row)
-    if len(rows) < least:
-        raise DatasheetError(f"{path}: only {len(rows)} points")
-    if any(later[0] <= earlier[0] for earlier, later in zip(rows, rows[1:])):
-        raise DatasheetError(f"{path}: the first column does not rise")
-    return [list(column) for column in zip(*rows)]
+    return wrdata.read_columns(path, count, DatasheetError, header, least)
 
 
 def read_offsets(folder, samples):

@@ -11,6 +11,7 @@ import numpy as np
 
 from model_parameters import model_parameters
 import model_sim
+import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("riba_bias", "riba_core", "riba_stage2", "riba_output", "riba_divider", "riba_decode")
@@ -22,6 +23,8 @@ LOW = 1e3
 C1_AT = 1e6
 RA_AT = 10e6
 CROSSING_PASSES = 3
+SWEEP = "ac dec 20 100 1g"
+BIAS = "XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -64,17 +67,8 @@ def printed(log, name):
 
 
 def read_ac(path, names):
-    """Frequency and each complex vector of a wrdata file with a single scale."""
-    lines = path.read_text().split("\n")
-    header = lines[0].split()
-    if header[:1] != ["frequency"]:
-        raise BenchError(f"{path.name}: no frequency header")
-    rows = [line.split() for line in lines[1:] if line.strip()]
-    if not rows or any(len(row) != 1 + 2 * len(names) for row in rows):
-        raise BenchError(f"{path.name}: rows do not hold a frequency and {len(names)} complex vectors")
-    data = np.array(rows, dtype=float)
-    curves = {name: data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index, name in enumerate(names)}
-    return data[:, 0], curves
+    frequency, curves = wrdata.read_complex(path, names, BenchError, least=2)
+    return np.array(frequency), {name: np.array(curve) for name, curve in curves.items()}
 
 
 def at(frequency, curve, where):
@@ -109,156 +103,103 @@ print in_v out_v n1_v n2_v fb_v
     return {name: printed(log, name) for name in ("in_v", "out_v", "n1_v", "n2_v", "fb_v")}
 
 
-# first stage and compensation: riba_core with its bias, every other port held
+# blocks, each with its other ports held at the operating point by sources that read their currents
+
+def block(name, title, instances, held, runs, folder, extra=""):
+    """Run one block deck: an ac sweep for each drive, writing the named port currents, then any extra lines.
+    Returns the log and, for each run, the frequency and its complex currents."""
+    sources = [f"V{port} {port} 0 dc {volts} ac 0" for port, volts in held.items()]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for run, drive, currents in runs:
+        control += [f"alter v{port.lower()} ac = {value}" for port, value in drive.items()]
+        control += [SWEEP, f"wrdata {run}.txt {' '.join(f'i(v{port.lower()})' for port in currents)}"]
+        control += [f"alter v{port.lower()} ac = 0" for port in drive]
+    body = "\n".join(["VDD VDD 0 {vdd}", *instances, *sources, ".control", *control, extra, ".endc"])
+    log = ngspice(name, deck(title, body), folder)
+    curves = {run: read_ac(folder / f"{run}.txt", [f"i(v{port.lower()})" for port in currents])
+              for run, _, currents in runs}
+    return log, curves
+
+
+def capacitance(frequency, current):
+    return abs(at(frequency, current, C1_AT).imag) / (2 * math.pi * C1_AT)
+
 
 def first_stage(folder, point):
-    sweep = "ac dec 20 100 1g"
-    body = f"""
-VDD VDD 0 {{vdd}}
-XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias
-XCORE VDD 0 INP INN OUT N1 N2 VBP VBPC VBNC VBN riba_core
-VINP INP 0 dc {point['in_v']} ac 0
-VINN INN 0 dc {point['fb_v']} ac 0
-VOUT OUT 0 dc {point['out_v']} ac 0
-VN1 N1 0 dc {point['n1_v']} ac 0
-VN2 N2 0 dc {point['n2_v']} ac 0
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vn1) i(vn2)
-alter vinp ac = 0.5
-alter vinn ac = -0.5
-{sweep}
-wrdata input.txt i(vn1)
-alter vinp ac = 0
-alter vinn ac = 0
-alter vout ac = 1
-{sweep}
-wrdata output.txt i(vn1)
-alter vout ac = 0
-alter vn1 ac = 1
-{sweep}
-wrdata n1.txt i(vn1) i(vn2)
-alter vn1 ac = 0
-alter vn2 ac = 1
-{sweep}
-wrdata n2.txt i(vn2)
-dc vinp {point['in_v'] - SLEW_DRIVE} {point['in_v'] + SLEW_DRIVE} {2 * SLEW_DRIVE}
+    """riba_core with its bias: the first stage and the compensation."""
+    held = {"INP": point["in_v"], "INN": point["fb_v"], "OUT": point["out_v"], "N1": point["n1_v"],
+            "N2": point["n2_v"]}
+    runs = [("input", {"INP": 0.5, "INN": -0.5}, ["N1"]), ("output", {"OUT": 1}, ["N1"]),
+            ("n1", {"N1": 1}, ["N1", "N2"]), ("n2", {"N2": 1}, ["N2"])]
+    slew = f"""dc vinp {point['in_v'] - SLEW_DRIVE} {point['in_v'] + SLEW_DRIVE} {2 * SLEW_DRIVE}
 let slew_low = i(vn1)[0]
 let slew_high = i(vn1)[1]
-print slew_low slew_high
-.endc
-"""
-    log = ngspice("first_stage", deck("* riba first stage and compensation", body), folder)
+print slew_low slew_high"""
+    log, curves = block("first_stage", "* riba first stage and compensation",
+                        [BIAS, "XCORE VDD 0 INP INN OUT N1 N2 VBP VBPC VBNC VBN riba_core"], held, runs, folder, slew)
     values = {}
 
-    # transconductance at the crossing, where the load mirror's doublet has taken its share
-    frequency, curves = read_ac(folder / "input.txt", ["i(vn1)"])
-    values["gm1_low"] = abs(at(frequency, curves["i(vn1)"], LOW))
+    # transconductance at low frequency; crossing_gm1 takes it at the crossing
+    frequency, currents = curves["input"]
+    values["gm1_low"] = abs(at(frequency, currents["i(vn1)"], LOW))
 
     # cm1 through the current buffer, and the buffer's corner gmb/cm1
-    frequency, curves = read_ac(folder / "output.txt", ["i(vn1)"])
-    through = np.abs(curves["i(vn1)"]) / (2 * np.pi * frequency)
+    frequency, currents = curves["output"]
+    through = np.abs(currents["i(vn1)"]) / (2 * np.pi * frequency)
     values["cm1"] = float(np.interp(math.log(100e3), np.log(frequency), through))
     below = np.nonzero(through < values["cm1"] / math.sqrt(2))[0]
     below = below[frequency[below] > 100e3]
     if not len(below):
         raise BenchError("the current buffer shows no corner below 1 GHz")
-    corner = frequency[below[0]]
-    values["gmb"] = 2 * math.pi * corner * values["cm1"]
+    values["gmb"] = 2 * math.pi * frequency[below[0]] * values["cm1"]
 
     # n1: output resistance of the first stage, its share of c1, and the gma path into n2
-    frequency, curves = read_ac(folder / "n1.txt", ["i(vn1)", "i(vn2)"])
-    values["r1"] = 1 / abs(at(frequency, curves["i(vn1)"], LOW).real)
-    values["c1_core"] = abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)
-    n1_to_n2 = curves["i(vn2)"]
+    frequency, currents = curves["n1"]
+    values["r1"] = 1 / abs(at(frequency, currents["i(vn1)"], LOW).real)
+    values["c1_core"] = capacitance(frequency, currents["i(vn1)"])
+    n1_to_n2 = at(frequency, currents["i(vn2)"], RA_AT)
 
     # n2: cm2 in series with ra
-    frequency, curves = read_ac(folder / "n2.txt", ["i(vn2)"])
-    impedance = 1 / at(frequency, curves["i(vn2)"], 100e3)
+    frequency, currents = curves["n2"]
+    impedance = 1 / at(frequency, currents["i(vn2)"], 100e3)
     values["cm2"] = 1 / (2 * math.pi * 100e3 * abs(impedance.imag))
-    impedance = 1 / at(frequency, curves["i(vn2)"], RA_AT)
-    values["ra"] = abs(impedance.real)
+    values["ra"] = abs((1 / at(frequency, currents["i(vn2)"], RA_AT)).real)
 
     # gma: m15's current reaches n2 through cm2 in the share ra/(ra + 1/(s cm2))
-    where = RA_AT
-    s = 2j * math.pi * where
-    share = values["ra"] / (values["ra"] + 1 / (s * values["cm2"]))
-    values["gma"] = abs(at(frequency, n1_to_n2, where) / share)
+    s = 2j * math.pi * RA_AT
+    values["gma"] = abs(n1_to_n2 * (values["ra"] + 1 / (s * values["cm2"])) / values["ra"])
 
     # slew currents that the first stage can put into cm1
     values["slew_current_up"] = abs(printed(log, "slew_high"))
     values["slew_current_down"] = abs(printed(log, "slew_low"))
-    return values, read_ac(folder / "input.txt", ["i(vn1)"])
+    return values, curves["input"]
 
-
-# second stage: riba_stage2 with its bias
 
 def second_stage(folder, point):
-    sweep = "ac dec 20 100 1g"
-    body = f"""
-VDD VDD 0 {{vdd}}
-XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias
-XSTAGE2 VDD 0 N1 N2 VBP 0 HOLD riba_stage2
-VN1 N1 0 dc {point['n1_v']} ac 0
-VN2 N2 0 dc {point['n2_v']} ac 0
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vn1) i(vn2)
-alter vn1 ac = 1
-{sweep}
-wrdata stage2_n1.txt i(vn1) i(vn2)
-alter vn1 ac = 0
-alter vn2 ac = 1
-{sweep}
-wrdata stage2_n2.txt i(vn2)
-.endc
-"""
-    ngspice("second_stage", deck("* riba second stage", body), folder)
-    frequency, curves = read_ac(folder / "stage2_n1.txt", ["i(vn1)", "i(vn2)"])
-    values = {"gm2": abs(at(frequency, curves["i(vn2)"], LOW)),
-              "c1_stage2": abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)}
-    frequency, curves = read_ac(folder / "stage2_n2.txt", ["i(vn2)"])
-    values["r2"] = 1 / abs(at(frequency, curves["i(vn2)"], LOW).real)
+    """riba_stage2 with its bias."""
+    runs = [("stage2_n1", {"N1": 1}, ["N1", "N2"]), ("stage2_n2", {"N2": 1}, ["N2"])]
+    _, curves = block("second_stage", "* riba second stage", [BIAS, "XSTAGE2 VDD 0 N1 N2 VBP 0 HOLD riba_stage2"],
+                      {"N1": point["n1_v"], "N2": point["n2_v"]}, runs, folder)
+    frequency, currents = curves["stage2_n1"]
+    values = {"gm2": abs(at(frequency, currents["i(vn2)"], LOW)), "c1_stage2": capacitance(frequency, currents["i(vn1)"])}
+    frequency, currents = curves["stage2_n2"]
+    values["r2"] = 1 / abs(at(frequency, currents["i(vn2)"], LOW).real)
     return values
 
 
-# output stage: riba_output, out held
-
 def output_stage(folder, point):
-    sweep = "ac dec 20 100 1g"
-    body = f"""
-VDD VDD 0 {{vdd}}
-XOUTPUT VDD 0 N1 N2 OUT VDD 0 riba_output
-VN1 N1 0 dc {point['n1_v']} ac 0
-VN2 N2 0 dc {point['n2_v']} ac 0
-VOUT OUT 0 dc {point['out_v']} ac 0
-.control
-set wr_singlescale
-set wr_vecnames
-save i(vn1) i(vout)
-alter vn2 ac = 1
-{sweep}
-wrdata output_n2.txt i(vout)
-alter vn2 ac = 0
-alter vn1 ac = 1
-{sweep}
-wrdata output_n1.txt i(vn1) i(vout)
-alter vn1 ac = 0
-alter vout ac = 1
-{sweep}
-wrdata output_out.txt i(vout)
-.endc
-"""
-    ngspice("output_stage", deck("* riba output stage", body), folder)
-    frequency, curves = read_ac(folder / "output_n2.txt", ["i(vout)"])
-    values = {"gm3": abs(at(frequency, curves["i(vout)"], LOW))}
-    frequency, curves = read_ac(folder / "output_n1.txt", ["i(vn1)", "i(vout)"])
-    values["gmf"] = abs(at(frequency, curves["i(vout)"], LOW))
-    values["c1_output"] = abs(at(frequency, curves["i(vn1)"], C1_AT).imag) / (2 * math.pi * C1_AT)
-    frequency, curves = read_ac(folder / "output_out.txt", ["i(vout)"])
-    values["g_out"] = abs(at(frequency, curves["i(vout)"], LOW).real)
+    """riba_output, enabled, with OUT held."""
+    runs = [("output_n2", {"N2": 1}, ["OUT"]), ("output_n1", {"N1": 1}, ["N1", "OUT"]),
+            ("output_out", {"OUT": 1}, ["OUT"])]
+    _, curves = block("output_stage", "* riba output stage", ["XOUTPUT VDD 0 N1 N2 OUT VDD 0 riba_output"],
+                      {"N1": point["n1_v"], "N2": point["n2_v"], "OUT": point["out_v"]}, runs, folder)
+    frequency, currents = curves["output_n2"]
+    values = {"gm3": abs(at(frequency, currents["i(vout)"], LOW))}
+    frequency, currents = curves["output_n1"]
+    values["gmf"] = abs(at(frequency, currents["i(vout)"], LOW))
+    values["c1_output"] = capacitance(frequency, currents["i(vn1)"])
+    frequency, currents = curves["output_out"]
+    values["g_out"] = abs(at(frequency, currents["i(vout)"], LOW).real)
     return values
 
 

@@ -13,6 +13,7 @@ import numpy as np
 
 from rst import list_table
 import show_table
+import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "runs" / "pole_zero.toml"
@@ -50,28 +51,13 @@ class MapError(Exception):
 
 def read_loop(path):
     """Frequency and complex loop gain from a wrdata file with vector names."""
-    lines = Path(path).read_text().splitlines()
-    if not lines or lines[0].split()[:1] != ["frequency"]:
-        raise MapError(f"{path}: no frequency header")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != 3:
-            raise MapError(f"{path}, line {number}: {len(words)} columns, not frequency, real and imaginary")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise MapError(f"{path}, line {number}: not a number: {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise MapError(f"{path}, line {number}: not finite: {line.strip()!r}")
-        rows.append(values)
-    if len(rows) < 20:
-        raise MapError(f"{path}: only {len(rows)} points")
-    data = np.array(rows)
-    frequency = data[:, 0]
-    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+    if not Path(path).is_file():
+        raise OSError(f"{path}: missing")
+    frequency, curves = wrdata.read_complex(path, ["loop_gain"], MapError)
+    frequency = np.array(frequency)
+    if frequency[0] <= 0:
         raise MapError(f"{path}: frequencies do not rise from above zero")
-    return frequency, data[:, 1] + 1j * data[:, 2]
+    return frequency, np.array(curves["loop_gain"])
 
 
 # vector fitting
