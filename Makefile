@@ -24,11 +24,11 @@ layout:
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/riba_core.gds layout/riba_core.png
 
-# half as many runs again as cores: signoff splits its cores among the planted faults, and the start-up fault's
-# long runs would otherwise have two cores of the eight
+# four runs a core: signoff splits its runs among the planted faults, and the ten long runs of the start-up
+# fault would otherwise take turns on two of the eight cores
 signoff: layout
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	  signoff run $$config -j $$(( $$(nproc) * 3 / 2 )) || exit 1; \
+	  signoff run $$config -j $$(( $$(nproc) * 4 )) || exit 1; \
 	done
 
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,

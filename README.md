@@ -97,7 +97,7 @@ input pair as a common-centroid array with a dummy at each end of every row,
 the fold sinks and the load mirror as common-centroid pairs of rows, the
 cascodes interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra
 above the wells, and guard rings on every well and on the substrate. Every
-port is labelled on metal 3 at the top of its trunk. The cell is 89,043 um2.
+port is labelled on metal 3 at the top of its trunk. The cell is 92,546 um2.
 `signoff/riba_core.toml` checks it (DRC, LVS, capacitance extraction) and holds
 the phase margin with the extracted core in the whole loop, and
 `signoff/riba.toml` runs every testbench with the extracted core.
@@ -149,6 +149,14 @@ simulator and returns its printed figures.
 | `ugf_tb` | drives `riba_loop` with small tones and bisects for the frequency where the magnitude of T is 1 | `ugf_hz` |
 | `settle_tb` | steps OUT by 400 mV up and down at the gain code GAIN_CODE, as the transistor settle testbench does | `settle_up_us`, `settle_down_us` |
 
+The parameters come from runs of the blocks at each corner, never from the
+whole loop's AC (compensation note, section Model parameters). The model
+testbench of `signoff/riba.toml` (`scripts/model_bench.py`) makes those runs
+on the extracted core, runs `ugf_tb` under both simulators and sets its
+unity-gain frequency at G = 1 into 500 pF beside the loop testbench's at the
+same corner (the specification's row, within 15%). The defaults in the file are
+its figures at tt.
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on this machine,
@@ -182,7 +190,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `make crossings` | Crossings | loop, offset, function and start-up over the 24 crossings of the ranges |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
-| `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot |
+| `make model-values`, then `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot, beside the transistor settle testbench at 100 and 500 pF |
 | `make datasheet RUN="CI of ..."` | Datasheet | loop, step, supply rejection and noise curves at tt, with the CI run's figures and the model's |
 
 ## Layout of the tree
@@ -195,9 +203,9 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `bench/` | ngspice testbenches, one a figure group, and the shared measurements |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the configurations of the runs outside CI |
-| `scripts/` | the generators of the crossings, operating-point, pole-zero and model sweep pages, and the model's runner |
+| `scripts/` | the generators of the crossings, operating-point, pole-zero, model sweep and datasheet pages, the model testbench with its block runs, and the model's runner |
 | `tests/` | tests of the measurements with their decks in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | design review, compensation note, design failures and the generated pages |
+| `doc/` | the datasheet, design review, compensation note, design failures and the generated pages |
 
 The reference paper is cited as M. Jalalifar, M. Yavari and F. Raissi, "A
 Novel Topology in Reversed Nested Miller Compensation Using Dual-Active
