@@ -108,8 +108,9 @@ def drawn_cells(configuration):
 
 
 def source_wording(netlist, drawn):
-    # the netlist column reads schematic whenever any block is a schematic, and only the core is drawn
-    if netlist == "extracted" or (netlist == "schematic" and "riba_core" in drawn):
+    # the netlist column reads schematic whenever any block is a schematic, and only the core is drawn; the core's
+    # own configuration, whose one cell is drawn, reads layout
+    if netlist in ("extracted", "layout") or (netlist == "schematic" and "riba_core" in drawn):
         return "extracted core"
     if netlist == "schematic":
         return "schematic"

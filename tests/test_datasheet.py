@@ -99,8 +99,9 @@ class Table(unittest.TestCase):
         self.assertEqual(datasheet.source_wording("schematic", ["riba_core"]), "extracted core")
         self.assertEqual(datasheet.source_wording("extracted", ["riba_core"]), "extracted core")
         self.assertEqual(datasheet.source_wording("schematic", []), "schematic")
+        self.assertEqual(datasheet.source_wording("layout", ["riba_core"]), "extracted core")
         with self.assertRaises(DatasheetError):
-            datasheet.source_wording("layout", ["riba_core"])
+            datasheet.source_wording("spectre", ["riba_core"])
         line = datasheet.characterize(self.values, Figure("Settling", "", "riba", "settling", "us",
                                                           typical="highest"), CORNERS, [])
         self.assertEqual(line.source, "schematic")
