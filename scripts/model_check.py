@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from rst import list_tables
+
 ROOT = Path(__file__).resolve().parent.parent
 DATASHEET = ROOT / "doc" / "datasheet.rst"
 LABEL = "Unity-gain frequency of the model"
@@ -15,28 +17,6 @@ SIMULATORS = ("icarus", "verilator")
 
 class CheckError(Exception):
     pass
-
-
-def list_tables(text):
-    """Every list-table of a page, as its rows, each row as its cells' text."""
-    tables, rows, current = [], None, None
-    for line in text.split("\n"):
-        if line.startswith(".. list-table::"):
-            rows, current = [], None
-            tables.append(rows)
-            continue
-        start = re.match(r"\s+\* - (.*)$", line)
-        cell = re.match(r"\s+- (.*)$", line)
-        if rows is None:
-            continue
-        if start:
-            current = [start[1].strip()]
-            rows.append(current)
-        elif cell and current is not None:
-            current.append(cell[1].strip())
-        elif line.strip() and not line.startswith(" "):
-            rows, current = None, None
-    return tables
 
 
 def datasheet_typical(text):
