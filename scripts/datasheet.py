@@ -649,13 +649,14 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
     text += [list_table(["Corner", "Icarus (MHz)", "Verilator (MHz)", "Transistors (MHz)", "Error (%)"], rows), ""]
 
     commit, points = sweep
-    shorter = [100 * (1 - model / transistors) for _, _, model, transistors in points]
+    ratios = [100 * (model / transistors - 1) for _, _, model, transistors in points]
+    below = sum(ratio < 0 for ratio in ratios)
     text += [wrap(f"The model's settling sweep (make model-sweep on commit {commit}) covers every gain code and "
                   "loads of 100 to 500 pF at tt, ss_cold and ff_hot. At G = 2, where the transistor settle "
-                  "testbench runs, the model settles "
-                  f"{min(shorter):.0f} to {max(shorter):.0f}% sooner than the transistors. The model leaves out "
-                  "the load mirror's pole and zero near the crossing, a doublet of the kind that slows the end "
-                  "of a step, and its settling times are best read as a lower bound."), ""]
+                  f"testbench runs, the model's settling time lies from {min(ratios):+.0f}% to {max(ratios):+.0f}% "
+                  f"of the transistors', and is shorter at {below} of the {len(ratios)} points. The model leaves "
+                  "out the load mirror's pole and zero near the crossing, a doublet of the kind that slows the "
+                  "end of a step."), ""]
     text += [list_table(["Corner", "Step", "Model (us)", "Transistors (us)"],
                         [[corner, step, f"{model:.3f}", f"{transistors:.3f}"]
                          for corner, step, model, transistors in points]), ""]
