@@ -653,8 +653,8 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
     below = sum(ratio < 0 for ratio in ratios)
     text += [wrap(f"The model's settling sweep (make model-sweep on commit {commit}) covers every gain code and "
                   "loads of 100 to 500 pF at tt, ss_cold and ff_hot. At G = 2, where the transistor settle "
-                  f"testbench runs, the model's settling time lies from {min(ratios):+.0f}% to {max(ratios):+.0f}% "
-                  f"of the transistors', and is shorter at {below} of the {len(ratios)} points. The model leaves "
+                  f"testbench runs, the model's settling time differs from the transistors' by {min(ratios):+.0f}% "
+                  f"to {max(ratios):+.0f}%, and is shorter at {below} of the {len(ratios)} points. The model leaves "
                   "out the load mirror's pole and zero near the crossing, a doublet of the kind that slows the "
                   "end of a step."), ""]
     text += [list_table(["Corner", "Step", "Model (us)", "Transistors (us)"],
