@@ -212,7 +212,9 @@ The crossing of ff at 110 C with the low supply and 500 pF, kept as the row
 2. Wider M9, M14 and M15 with Cm1 at 69 um gave 53 degrees on the schematic,
    but moved the 500 pF settling at ss_cold to 2.2 us, so it was not taken.
 3. The present compensation and headroom fixes (M8B now keeps its margin
-   there) read 49.3 degrees with the extracted core (CI run, see the README).
+   there) read 49.3 degrees with the extracted core (CI run of a83874d), and
+   49.6 degrees once the core was drawn with fewer fingers (signoff run of
+   6da3a45).
 
 The case is the fastest outer loop against the slowest output stage, the same
 window that limits the inner-loop margin.

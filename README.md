@@ -38,57 +38,36 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
 
 ## Results
 
-The figures below were taken by `.ci/run` on clean clones of commits a83874d
-and b22c4d8 on 2026-12-25 (the same figures in both), which ended in SIGNOFF OPEN for `signoff/riba.toml` and SIGNOFF
-PASS for `signoff/riba_core.toml`. Each is the worst over the corners tt,
-ss_cold, ss_hot, ff_cold and ff_hot, at the corner named. Every testbench runs
-the extracted core (capacitance only) with the other blocks as schematics. The
-first sixteen rows are the specification's, and the rest are the project's
-own.
+The datasheet (`doc/datasheet.rst`) gives every figure with its conditions,
+its minimum, typical and maximum over the corners tt, ss_cold, ss_hot, ff_cold
+and ff_hot, its source and its run. The table below holds the specification's
+rows, each the worst over those corners, from `signoff run` of commit 6da3a45
+(the specification checks of both configurations) on 2026-12-25. Every
+testbench runs the extracted core (capacitance only) with the other blocks as
+schematics.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| Input offset sigma, 30 samples | 1.5 mV max | 1.14 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 | 0.4% max | 0.038% | ff_hot | met |
-| Gain error 3 sigma, G = 1.25 | 0.4% max | 0.075% | ff_hot | met |
-| Gain error 3 sigma, G = 1.5 | 0.4% max | 0.096% | ff_hot | met |
-| Gain error 3 sigma, G = 2 | 0.4% max | 0.145% | ff_hot | met |
+| Input offset sigma, 30 samples | 1.5 mV max | 0.955 mV | ss_cold | met |
+| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.151% | ff_hot, G = 2 | met |
 | Open-loop DC gain, 20 kOhm | 85 dB min | 115 dB | ff_hot | met |
 | Unity-gain frequency, 500 pF | 2.5 MHz min | 2.52 MHz | ss_cold | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 51.5 deg | ff_hot, 500 pF | met |
-| Phase margin, G = 1, 100 to 500 pF, core configuration | 50 deg min | 51.5 deg | ff_hot, 500 pF | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 51.8 deg | ff_hot, 500 pF | met |
 | 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.82 us | ss_cold | met |
 | Supply current, G = 2, OUT 0.8 V | 500 uA max | 480 uA | tt | met |
 | PSRR at 100 kHz (stretch) | 40 dB min | 56.8 dB | ss_cold | met |
-| Function error after a supply ramp, typical | 0.5% max | 0.104% | tt | met |
-| Function error after a supply ramp | 0.5% max | 0.365% | ff_hot | met |
-| Start-up after a 1 us or 1 ms ramp | 20 us max | 3.4 us | ss_cold, 1 us | met |
-| Model unity-gain frequency against transistors | 15% max |  |  | pending, no model yet |
-| 1% settling, 400 mV step, G = 2, 100 and 220 pF | 2 us max | 0.84 us | ss_cold, 220 pF | met |
-| 100 uA load steps, back within 1% of 0.8 V, 100 to 500 pF | 2 us max | 0 us | every corner | met |
-| 100 uA load steps, OUT peak to peak at the end | 1 mV max | 0.0001 mV | ss_hot, 100 pF | met |
-| Inner-loop phase margin, 100 to 500 pF (stretch) | 45 deg min | 20.4 deg | ss_cold, 100 pF | missed, pending |
-| Phase margin, G = 1.25 to 2, 100 and 500 pF | 50 deg min | 57.0 deg | ff_hot, G = 1.25, 500 pF | met |
-| Open-loop DC gain, IN 0.2 and 0.6 V, G = 1 and 2 | 85 dB min | 111 dB | ff_hot, IN 0.2 V | met |
-| Ringing of a 40 mV step, every code and load | 2 us max | 0.50 us | ss_cold, 100 pF, G = 2 | met |
-| OUT within 0.5% of 0.8 V after start-up | 0.5% max | 0.143% | ff_hot, 1 ms | met |
-| OUT peak after a supply ramp, 500 pF | 10% max | 5.6% | ff_hot, 1 us | met |
-| OUT peak after a supply ramp, 100 pF | 10% max | 0.02% | ss_cold, 1 us | met |
-| Supply current with EN low | 5 uA max | 0.49 uA | ff_hot | met |
-| OUT with EN low | 10 mV max | 0.27 mV | ff_hot | met |
-| Time from EN rising to OUT within 1% | 20 us max | 3.7 us | ss_cold | met |
-| OUT peak after EN rises, 500 pF | 10% max | 5.6% | ff_hot | met |
-| OUT peak after EN rises, 100 pF | 10% max | 0.02% | ss_cold | met |
-| Phase margin, G = 1, 500 pF, ff, 110 C, 1.62 V | 50 deg min | 49.3 deg | ff_hot at 1.62 V | missed, pending |
+| Model unity-gain frequency against the transistors | within 15% | -6.1% | ff_hot | met |
 
-The unity-gain frequency and the phase margin at ff_hot each meet their limit
-by about 1 to 3%. They are the two ends of the inner Miller loop's window (see
-the compensation note and the design failures), and the crossings of the
-ranges (`make crossings` on commit 58e9282, see Crossings) miss both at
-the extremes of the passives, which the pending list carries. The inner-loop
-margin is a stretch row that guides the design; the large-step, load-step and
-ringing rows, each simulated with a 0.5 ns maximum step, gate and are met at
-every corner and load.
+Of the project's own rows, two are missed and pending: the phase margin at
+G = 1 and 500 pF at ff with 110 C and 1.62 V (49.6 degrees against 50), and
+the inner-loop margin, a stretch row (20.0 degrees at ss_cold and 100 pF
+against 45). The unity-gain frequency and the phase margin at ff_hot each
+meet their limit by 1 to 4%. They are the two ends of the inner Miller loop's
+window (see the compensation note and the design failures), and the crossings
+of the ranges (`make crossings` on commit 58e9282, see Crossings) miss both at
+the extremes of the passives, which the pending list carries. The large-step,
+load-step and ringing rows, each simulated with a 0.5 ns maximum step, gate
+and are met at every corner and load.
 
 ## Core layout
 
