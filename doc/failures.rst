@@ -255,4 +255,9 @@ aim. Two causes were found by timing single runs at tt:
    2.52 MHz at ss_cold and a phase margin of 51.8 degrees at ff_hot, against
    2.52 MHz and 51.5 degrees before. A start-up run at tt now takes 33 s.
 
-The benches also start their steps at 0.2 us in place of 1 us.
+The benches also start their steps at 0.2 us in place of 1 us. signoff splits
+its runs among the planted faults, and with three faults in the main
+configuration the ten start-up runs of the start-up fault had two of the
+eight cores. ``make signoff`` therefore asks for four runs a core. CI on a
+clean clone of 6e55d43 then took 8.7 minutes (522 s), with the main
+configuration's specification checks at 401 s and its faults at 63 s.
