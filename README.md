@@ -42,7 +42,12 @@ The datasheet (`doc/datasheet.rst`) gives every figure with its conditions,
 its minimum, typical and maximum over the corners tt, ss_cold, ss_hot, ff_cold
 and ff_hot, its source and its run. The table below holds the specification's
 rows, each the worst over those corners, from `signoff run` of commit 6da3a45
-(the specification checks of both configurations) on 2026-12-25. Every
+(the specification checks of both configurations) on 2026-12-25. `.ci/run` on
+a clean clone of 6e55d43 gave the same figures in both configurations' tables
+of values, ended in SIGNOFF OPEN for `signoff/riba.toml` (open only on the
+pending phase-margin row), caught the three planted faults there and the one
+of the core, ended in SIGNOFF PASS for `signoff/riba_core.toml`, and took 8.7
+minutes on 8 cores. Every
 testbench runs the extracted core (capacitance only) with the other blocks as
 schematics.
 
