@@ -69,7 +69,6 @@ model-check: layout
 datasheet: layout
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN, for example RUN="CI of 1a2b3c4"' >&2; exit 1; }
 	signoff sim runs/datasheet.toml loop settle psrr_sweep noise -j $(JOBS) --corner tt --out build/datasheet
-	python3 scripts/model_summary.py
 	python3 scripts/datasheet.py --run "$(RUN)" --curves-run "make datasheet on $$(git describe --always --dirty)" \
 		$(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")
 

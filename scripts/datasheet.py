@@ -20,7 +20,6 @@ DOCUMENT = ROOT / "doc" / "datasheet.rst"
 LIMITS = ROOT / "signoff" / "riba.limits.toml"
 SIGNOFF = ROOT / "build" / "signoff"
 CURVES = ROOT / "build" / "datasheet"
-MODEL = ROOT / "build" / "model" / "summary.json"
 MODEL_SWEEP = ROOT / "doc" / "model_sweep.png"
 SWEEP_HEADER = ["Corner", "Step", "Model (us)", "Transistors (us)"]
 LAYOUT_PICTURE = ROOT / "layout" / "riba_core.png"
@@ -36,6 +35,20 @@ STATISTIC = re.compile(r"(?P<kind>sigma|3sigma|mean|sigma/mean) of (?P<samples>\
 # the model check of the Cm1 fault finds the typical figure by this label
 MODEL_UGF = "Unity-gain frequency of the model"
 MODEL_KEYS = ("icarus_ugf_mhz", "verilator_ugf_mhz", "transistor_ugf_mhz", "error_pct")
+SIMULATORS = ("icarus", "verilator")
+MODEL_SHOWS = [
+    "the dominant pole, the non-dominant pair and both zeros of the DACRNM relations at the load in question",
+    "slew in each direction",
+    "the systematic input offset",
+    "the four gain codes and EN",
+]
+MODEL_OMITS = [
+    "the offset from mismatch",
+    "supply rejection and noise",
+    "the load mirror's pole and zero",
+    "the bias start-up after a supply ramp or EN",
+    "the output stage's current limits and the headroom near the rails",
+]
 SOURCE_EXPLAINED = ("Extracted core means the drawn core with its extracted capacitance, run together with the "
                     "bias, the second stage, the output stage, the divider and the decoder as schematics, "
                     "because those blocks are not drawn.")
@@ -311,28 +324,29 @@ def table_row(line):
 
 # model figures
 
-def read_model(path):
-    """The model bench's summary: corners with their four figures, and what the model shows and leaves out."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"model figures missing: {path} is not there (the model bench writes it)")
-    try:
-        summary = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: not JSON ({error})") from None
-    if not isinstance(summary, dict) or not isinstance(summary.get("corners"), dict):
-        raise DatasheetError(f"{path}: no corners object")
-    for key in ("shows", "omits"):
-        if not isinstance(summary.get(key), list) or not all(isinstance(item, str) for item in summary[key]):
-            raise DatasheetError(f"{path}: {key} is not a list of phrases")
-    for corner, figures in summary["corners"].items():
-        if not isinstance(figures, dict):
-            raise DatasheetError(f"{path}: corner {corner} holds no figures")
-        for key in MODEL_KEYS:
-            value = figures.get(key)
+def read_model(folder, corners):
+    """The model bench's summary of each corner, as its four figures in MHz and percent."""
+    found = {}
+    for corner in corners:
+        path = Path(folder) / corner / "summary.json"
+        if not path.is_file():
+            raise DatasheetError(f"model figures missing: {path} is not there (the model bench writes it)")
+        try:
+            summary = json.loads(path.read_text())
+            errors = [summary[simulator]["ugf_error_pct"] for simulator in SIMULATORS]
+            figures = {"icarus_ugf_mhz": summary["icarus"]["ugf_hz"] / 1e6,
+                       "verilator_ugf_mhz": summary["verilator"]["ugf_hz"] / 1e6,
+                       "transistor_ugf_mhz": summary["transistor_ugf_hz"] / 1e6,
+                       "error_pct": max(errors, key=abs)}
+        except json.JSONDecodeError as error:
+            raise DatasheetError(f"{path}: not JSON ({error})") from None
+        except (KeyError, TypeError) as error:
+            raise DatasheetError(f"{path}: no figure {error}") from None
+        for key, value in figures.items():
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-                raise DatasheetError(f"{path}: corner {corner} has no number {key}")
-    return summary
+                raise DatasheetError(f"{path}: {key} is not a finite number")
+        found[corner] = figures
+    return {"corners": found}
 
 
 def model_lines(summary, corners):
@@ -340,9 +354,6 @@ def model_lines(summary, corners):
     missing = [corner for corner in corners if corner not in summary["corners"]]
     if missing:
         raise DatasheetError(f"model figures missing for {', '.join(missing)}")
-    strays = [corner for corner in summary["corners"] if corner not in corners]
-    if strays:
-        raise DatasheetError(f"model figures for corners that are not signed off: {', '.join(strays)}")
     figures = [
         (Figure(MODEL_UGF, "G = 1, 500 pF, Icarus", "model", "model_ugf", "MHz"), "icarus_ugf_mhz"),
         (Figure("Model unity-gain frequency against the transistors", "error under Icarus and Verilator",
@@ -602,7 +613,7 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
             ["riba", "signoff/riba.toml", names["riba"]],
             ["riba_core", "signoff/riba_core.toml", names["riba"]],
             ["datasheet", "runs/datasheet.toml", names["datasheet"]],
-            ["model", "build/model/summary.json, from the model bench", names["model"]],
+            ["model", "the model testbench of signoff/riba.toml", names["model"]],
         ]),
         "",
     ]
@@ -637,7 +648,7 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
     text += image(LAYOUT_PICTURE, output, "The drawn core.")
 
     text += heading("Model")
-    shows, omits = model["shows"], model["omits"]
+    shows, omits = MODEL_SHOWS, MODEL_OMITS
     text += [wrap("The real-number model's unity-gain frequency, run under Icarus and under Verilator, is set "
                   "beside the transistor figure at each corner. The error column is the model bench's own. "
                   f"The model shows {join(shows)}. It does not show {join(omits)}, for which the transistor "
@@ -697,7 +708,7 @@ def build(arguments):
         lines.append((title, [characterize(values[figure.run], figure, list(corners), drawn[figure.run])
                               for figure in figures]))
 
-    model = read_model(arguments.model)
+    model = read_model(arguments.model or folders["riba"] / "spec" / "model", list(corners))
     lines.append(("Model", model_lines(model, list(corners))))
     if not arguments.model_sweep.is_file():
         raise DatasheetError(f"{arguments.model_sweep}: missing, make model-sweep writes it")
@@ -751,7 +762,7 @@ def main():
     parser.add_argument("--model-run", help="name of the run that wrote the model figures (default: --run)")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="the CI run's build/signoff")
     parser.add_argument("--curves", type=Path, default=CURVES, help="the output of runs/datasheet.toml")
-    parser.add_argument("--model", type=Path, default=MODEL, help="the model bench's summary.json")
+    parser.add_argument("--model", type=Path, help="the model bench's runs, a folder a corner (default: the riba run's)")
     parser.add_argument("--model-sweep", type=Path, default=MODEL_SWEEP, help="the model sweep's plot")
     parser.add_argument("--output", type=Path, default=DOCUMENT, help="the datasheet, its plots beside it")
     arguments = parser.parse_args()

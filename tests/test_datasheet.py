@@ -168,8 +168,18 @@ class Table(unittest.TestCase):
 
 class Model(unittest.TestCase):
 
+    def folder(self, summaries):
+        """The model bench's runs as the sign-off run leaves them, a folder a corner."""
+        folder = tempfile.TemporaryDirectory()
+        self.addCleanup(folder.cleanup)
+        for corner, summary in summaries.items():
+            Path(folder.name, corner).mkdir()
+            Path(folder.name, corner, "summary.json").write_text(json.dumps(summary))
+        return folder.name
+
     def test_summary(self):
-        frequency, line = datasheet.model_lines(datasheet.read_model(MODEL), CORNERS)
+        model = datasheet.read_model(self.folder(json.loads(MODEL.read_text())), CORNERS)
+        frequency, line = datasheet.model_lines(model, CORNERS)
         self.assertEqual(frequency.figure.parameter, datasheet.MODEL_UGF)
         self.assertEqual((frequency.minimum, frequency.minimum_at), (2.6, "ss_cold"))
         self.assertEqual(frequency.typical, 3.4)
@@ -178,24 +188,22 @@ class Model(unittest.TestCase):
         self.assertEqual((line.maximum, line.maximum_at), (3.3, "tt"))
         self.assertEqual(line.source, "model")
 
-    def test_missing_summary_fails(self):
-        with self.assertRaisesRegex(DatasheetError, "model figures missing"):
-            datasheet.read_model(CASES / "no_such_summary.json")
-
     def test_missing_corner_fails(self):
-        summary = json.loads(MODEL.read_text())
-        del summary["corners"]["ss_hot"]
-        with self.assertRaisesRegex(DatasheetError, "model figures missing for ss_hot"):
-            datasheet.model_lines(summary, CORNERS)
+        summaries = json.loads(MODEL.read_text())
+        del summaries["ss_hot"]
+        with self.assertRaisesRegex(DatasheetError, "model figures missing: .*ss_hot"):
+            datasheet.read_model(self.folder(summaries), CORNERS)
 
     def test_missing_figure_fails(self):
-        summary = json.loads(MODEL.read_text())
-        del summary["corners"]["tt"]["verilator_ugf_mhz"]
-        with tempfile.TemporaryDirectory() as folder:
-            path = Path(folder, "summary.json")
-            path.write_text(json.dumps(summary))
-            with self.assertRaisesRegex(DatasheetError, "corner tt has no number verilator_ugf_mhz"):
-                datasheet.read_model(path)
+        summaries = json.loads(MODEL.read_text())
+        del summaries["tt"]["verilator"]["ugf_hz"]
+        with self.assertRaisesRegex(DatasheetError, "tt/summary.json: no figure 'ugf_hz'"):
+            datasheet.read_model(self.folder(summaries), CORNERS)
+
+    def test_corner_without_figures_fails(self):
+        model = datasheet.read_model(self.folder(json.loads(MODEL.read_text())), ["tt"])
+        with self.assertRaisesRegex(DatasheetError, "model figures missing for ss_cold"):
+            datasheet.model_lines(model, ["tt", "ss_cold"])
 
 
 if __name__ == "__main__":
