@@ -83,12 +83,10 @@ def at(frequency, curve, where):
 
 def operating_point(folder):
     body = f"""
-VDD VDD 0 {{vdd}}
-VEN EN 0 {{vdd}}
+.param cload=500p gcode=0
 VIN SRC 0 {INPUT}
-RIN SRC IN 1k
-XDUT VDD 0 IN 0 0 EN OUT riba
-RL OUT 0 20k
+.include {ROOT}/bench/drive.inc
+.include {ROOT}/bench/dut.inc
 .control
 op
 let in_v = v(in)
