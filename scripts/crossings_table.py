@@ -31,15 +31,18 @@ INTRODUCTION = """\
 Crossings
 =========
 
-The locked corners pair slow transistors with the low supply and fast
-transistors with the high supply, each with one setting of the resistors and
-capacitors. The crossings take every combination of the ranges that the
-specification allows: process ss, tt and ff, resistors and capacitors both
-high or both low, -10 and 110 C, and 1.62 and 1.98 V, which gives 24 cases.
-A name gives the process, the passives, the temperature (m10 for -10 C) and
-the supply, so ``ff_rclow_110_1v62`` is ff with low resistors and capacitors
-at 110 C and 1.62 V. Two of them are locked corners: ``ss_rchigh_m10_1v62`` is
-ss_cold and ``ff_rclow_110_1v98`` is ff_hot.
+The crossings take every combination of the ranges that the specification
+allows: process ss, tt and ff, resistors and capacitors both high or both low,
+-10 and 110 C, and 1.62 and 1.98 V, which gives 24 cases. A name gives the
+process, the passives, the temperature (m10 for -10 C) and the supply, so
+``ff_rclow_110_1v62`` is ff with low resistors and capacitors at 110 C and
+1.62 V. Four of them are corners of the sign-off configuration:
+``ss_rchigh_m10_1v62`` is ss_cold, ``ff_rclow_110_1v98`` is ff_hot, and
+``ss_rclow_110_1v62`` and ``ff_rchigh_m10_1v62``, the two ends of the loop's
+window, keep their names there. Three more (``ss_rclow_110_1v98``,
+``ss_rclow_m10_1v98`` and ``ff_rchigh_110_1v98``) are the corners of the
+crossings configuration of CI, which holds the unity-gain frequency, phase
+margin and function rows there.
 
 The crossings run outside CI with ``make crossings`` (configuration
 ``runs/crossings.toml``) with the extracted core and every other block as

@@ -597,9 +597,12 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
             ["G1, G0, EN", "0", "VDD", "V", "static, at VSS or VDD"],
         ]),
         "",
-        wrap("The figures below are taken at five corners. They pair slow transistors and high resistors and "
-             "capacitors with the low supply, and fast transistors and low resistors and capacitors with the high "
-             "supply, each at both ends of the temperature range."),
+        wrap("The figures below are taken at five corners. At ss_cold and ff_hot the resistors and capacitors "
+             "move with the transistors, slow with high and fast with low. The other two are the crossings of "
+             "the ranges where they move against the transistors, because the unity-gain frequency follows "
+             "gm1/Cm1 and the bias current goes as 1/R: ss with low resistors and capacitors at 110 C and "
+             "1.62 V gives the highest unity-gain frequency and so the least phase margin, and ff with high "
+             "resistors and capacitors at -10 C and 1.62 V gives the lowest unity-gain frequency."),
         "",
         list_table(["Corner", "Process", "VDD", "Temperature", "Resistors and capacitors"], corner_rows),
         "",

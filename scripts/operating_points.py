@@ -29,8 +29,9 @@ least {limit} mV above its saturation voltage (RIBA architecture, section
 Budgets). The margin is ``|VDS| - |VDsat|`` as ngspice reports them for the
 kit's BSIM4 models. It is read from the operating point of the whole circuit on
 the schematic (``bench/headroom.sp``, EN high, 20 kOhm load) at every crossing of
-``runs/crossings.toml``, which include ss_cold (``ss_rchigh_m10_1v62``) and
-ff_hot (``ff_rclow_110_1v98``), with IN at 0.2 and 0.6 V at G = 1 and G = 2.
+``runs/crossings.toml``, which include ss_cold (``ss_rchigh_m10_1v62``),
+ff_hot (``ff_rclow_110_1v98``) and the locked corners ``ss_rclow_110_1v62``
+and ``ff_rchigh_m10_1v62``, with IN at 0.2 and 0.6 V at G = 1 and G = 2.
 The four cases put OUT at 0.2, 0.6, 0.4 and 1.2 V. ``make operating-points``
 runs them and writes this page.
 

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import datasheet  # noqa: E402
 from datasheet import DatasheetError, Figure  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
+CORNERS = ["tt", "ss_cold", "ss_rclow_110_1v62", "ff_rchigh_m10_1v62", "ff_hot"]
 DRAWN = ["riba_core"]
 
 
@@ -64,10 +64,10 @@ class Table(unittest.TestCase):
     def test_shared_extremes_name_their_corners(self):
         line = self.line(Figure("Start-up", "1 ms ramp", "riba", "startup", "us", where={"tramp": "1m"}))
         self.assertEqual((line.minimum, line.minimum_at), (0.0, "every corner"))
-        path = self.rewrite(replace=("settling,ff_cold,0.40,", "settling,ff_cold,0.37,"))
+        path = self.rewrite(replace=("settling,ff_rchigh_m10_1v62,0.40,", "settling,ff_rchigh_m10_1v62,0.37,"))
         line = self.line(Figure("Settling", "", "riba", "settling", "us", typical="highest"),
                          datasheet.read_values(path))
-        self.assertEqual(line.minimum_at, "ff_cold and ff_hot")
+        self.assertEqual(line.minimum_at, "ff_rchigh_m10_1v62 and ff_hot")
 
     def test_three_sigma_pair_gives_the_mean(self):
         line = self.line(Figure("Gain error", "", "riba", "gain_error_g2", "%", typical="mean",
@@ -113,8 +113,8 @@ class Table(unittest.TestCase):
         self.assertEqual(datasheet.drawn_cells(ROOT / "runs" / "pole_zero.toml"), [])
 
     def test_missing_corner_fails(self):
-        path = self.rewrite(keep=lambda line: not line.startswith("phase_margin,ss_hot cload=500p"))
-        with self.assertRaisesRegex(DatasheetError, "phase_margin cload=500p at ss_hot"):
+        path = self.rewrite(keep=lambda line: not line.startswith("phase_margin,ss_rclow_110_1v62 cload=500p"))
+        with self.assertRaisesRegex(DatasheetError, "phase_margin cload=500p at ss_rclow_110_1v62"):
             self.line(Figure("Phase margin", "", "riba", "phase_margin", "deg", where={"cload": "500p"}),
                       datasheet.read_values(path))
 
@@ -128,8 +128,8 @@ class Table(unittest.TestCase):
 
     def test_unparsed_lines_fail(self):
         for old, new, message in (
-                ("settling,ss_hot,0.78,", "settling,ss_hot,n/a,", "line 31: settling has no number"),
-                ("settling,ss_hot,0.78,", "settling,ss_hot,nan,", "line 31: settling is nan"),
+                ("settling,ss_rclow_110_1v62,0.78,", "settling,ss_rclow_110_1v62,n/a,", "line 31: settling has no number"),
+                ("settling,ss_rclow_110_1v62,0.78,", "settling,ss_rclow_110_1v62,nan,", "line 31: settling is nan"),
                 ("phase_margin,tt cload=100p,", "phase_margin,tt cload,", "line 17: cannot read"),
                 ("supply_current,tt,479.7,uA,schematic", "supply_current,tt,479.7,uA", "line 47: 4 fields"),
                 ('"tt, sigma of 30 samples"', '"tt, sigma of thirty"', "line 2: cannot read the statistic"),
@@ -183,15 +183,15 @@ class Model(unittest.TestCase):
         self.assertEqual(frequency.figure.parameter, datasheet.MODEL_UGF)
         self.assertEqual((frequency.minimum, frequency.minimum_at), (2.6, "ss_cold"))
         self.assertEqual(frequency.typical, 3.4)
-        self.assertEqual((line.minimum, line.minimum_at), (-4.5, "ff_cold"))
+        self.assertEqual((line.minimum, line.minimum_at), (-4.5, "ff_rchigh_m10_1v62"))
         self.assertEqual(line.typical, 3.3)
         self.assertEqual((line.maximum, line.maximum_at), (3.3, "tt"))
         self.assertEqual(line.source, "model")
 
     def test_missing_corner_fails(self):
         summaries = json.loads(MODEL.read_text())
-        del summaries["ss_hot"]
-        with self.assertRaisesRegex(DatasheetError, "model figures missing: .*ss_hot"):
+        del summaries["ss_rclow_110_1v62"]
+        with self.assertRaisesRegex(DatasheetError, "model figures missing: .*ss_rclow_110_1v62"):
             datasheet.read_model(self.folder(summaries), CORNERS)
 
     def test_missing_figure_fails(self):
