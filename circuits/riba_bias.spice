@@ -1,15 +1,16 @@
 * riba_bias, beta multiplier with start-up and power-down
 .subckt riba_bias VDD VSS EN ENB VBP VBPC VBNC VBN HOLD
 
-* beta multiplier, k = 4
+* beta multiplier, k = 16, in weak inversion
+* the current is near n ut ln(16) / r, so gm of the input pair follows 1/r and not the nmos mobility
 XMP1 VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ reference for every pmos source, 5 uA at 1 uA per square
 XMP2 NX VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMA NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB1 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB3 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB4 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=78
+XMA NX NX VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=1 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16 $ 0.12 uA per square
+XMB1 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9 $ four units of xma each
+XMB2 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XMB3 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XMB4 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.32 ps=202.9
+XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=82.2
 
 * vbn for the fold sinks
 XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 uA, so vbn settles with the rest of the bias after an enable
@@ -22,7 +23,7 @@ XMN2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd
 * vbpc, a dense lvt diode leaves about 0.5 V across xm7
 XMN3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=8 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
 XMP5 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1.25 uA per square
-XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.69 l=85
+XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.69 l=86.8 $ splits the headroom between xm7 (cold, low r) and xm8a (hot, high r)
 
 * start-up, off once vbn rises
 XMS1 SX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

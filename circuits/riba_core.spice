@@ -2,7 +2,7 @@
 .subckt riba_core VDD VSS INP INN OUT N1 N2 VBP VBPC VBNC VBN
 
 * tail and input pair
-XM0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=60 l=2 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74 $ 30 uA, 6x the bias diode
+XM0 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=64 l=2 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ 31 uA, 6.4x the bias diode, sets the lowest unity-gain frequency
 XM1 FA INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5 $ weak inversion, 900 um2 for offset
 XM2 NB INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=300 l=3 nf=10 ad=43.5 as=52.2 pd=302.9 ps=363.5
 

@@ -1,5 +1,5 @@
 # finger width, length and finger count of each device
-set tail           {15 2 4}
+set tail           {16 2 4}
 set input_pair     {30 3 10}
 set sink           {50 8 6}
 set cascode        {30 0.5 5}
@@ -220,16 +220,16 @@ foreach region $regions {
     }
 }
 
-# ra above the wells, on the substrate, with its ends on buses of their own
+# ra under the sinks, with its na end up and its ends on buses of their own
+# capacitance on na costs inner-loop margin at 100 pF, and ra above the wells ran na's trunk the whole height
 lassign $ra w l
 set cx [expr {$x0 + 2}]
-set cy [expr {$y + $l / 2.0 + 3}]
+set cy [expr {-$l / 2.0 - 6}]
 place $cx $cy sky130::sky130_fd_pr__res_high_po_1p41 w $w l $l guard 0
-foreach net {NA VDD} side {-1 1} {
+foreach net {VDD NA} side {-1 1} {
     set end [expr {$cy + $side * ($l / 2.0 + 1.4)}]
     connect $net $cx $end $end
 }
-set y [expr {$cy + $l / 2.0 + 5}]
 
 # compensation, mim arrays right of the trunks
 set trunk_left [expr {$right + 6}]
