@@ -64,10 +64,11 @@ its locked limits.
        parasitic poles, worst at 100 pF.
      - serious
      - M5 and M6 carry about 90 uA in weak inversion, so gmb is about 9 gm1.
-       The inner loop still has only 19 degrees at ss_cold and 100 pF, and a
-       large step into 100 pF starts a limit cycle (open, see the design
-       failures).
-     - spec:phase_margin, spec:ringing
+       The inner loop keeps only about 20 degrees at ss_cold and 100 pF, a
+       stretch row. The limit cycle that a large step into 100 pF started
+       came from the diode on NA and was closed by the linear Ra (V1).
+     - spec:phase_margin, spec:ringing, spec:settling_light,
+       spec:load_settling, spec:inner_margin (stretch)
    * - R7
      - At ff_hot N1 sits near 0.51 V and M6 and M4 lose their headroom.
      - serious
