@@ -7,8 +7,9 @@ fix is what the design now does, and the last column names the row or run that
 covers it. Findings S1 and S2 came from a second reading of the plan and the
 specification. Findings V1 to V8 and W1 to W7 came from the review of the first
 cut and of the revised plan, which measured the first cut and tried each lever
-with ideal elements. Rows named ``spec:NAME`` are rows of ``signoff/riba.toml`` and
-its locked limits.
+with ideal elements. Findings X1 to X3, X6, Y1 to Y3 and Y5 came from the
+review of the window over the specification's ranges. Rows named
+``spec:NAME`` are rows of ``signoff/riba.toml`` and its locked limits.
 
 .. list-table::
    :header-rows: 1
@@ -221,3 +222,70 @@ its locked limits.
        at 500 pF with 3 to 6 degrees and an 8.4 dB closed-loop peak at
        12 MHz. The linear Ra with the first cut's Cm2 was taken instead.
      - spec:settling_light, spec:phase_margin
+   * - X1
+     - Over the 24 crossings the unity-gain frequency at 500 pF read 2.30 MHz
+       at ff with high passives, -10 C and 1.62 V, and the phase margin
+       45.8 degrees at ss with low passives, 110 C and 1.62 V. Neither
+       crossing was a locked corner.
+     - blocking
+     - Both crossings are now locked corners. The beta multiplier runs in
+       weak inversion, so the spread fell from 2.22 to 1.81, and a wider M11
+       and a shorter NA buy the margin at the top. The two ends read
+       2.57 MHz and 52.4 degrees. The design targets of 2.6 MHz, and of
+       52 degrees with IN at 0.2 V (50.3), are missed and pending.
+     - spec:unity_gain_freq, spec:phase_margin, make crossings
+   * - X2
+     - The systematic offset moves with the supply, to -0.96 mV at ff with
+       high passives, 110 C and 1.98 V, where the function error read 0.521%.
+     - serious
+     - The cause is the voltage between NM and N1. The cascodes' DIBL moves
+       FA against NB, which the fold sinks at the knee of their curve turn
+       into current, and the mirror cascodes do the same to PA and PB. The
+       function error now reads 0.435% there and the offset -0.78 mV. A
+       fixed drain voltage for M5 needs a new bias line and stays pending.
+     - spec:function (riba_crossings), make crossings
+   * - X3
+     - The rising edge of the 400 mV step had a notch near 0.9 V at tt and
+       ff_hot.
+     - minor
+     - N2 slewed at M10's current into Cm2 while N1 sat at its lower limit.
+       The wider M11 needs a smaller N2 swing, and the step is now monotonic
+       at tt and ff_hot, with a 1.5 mV plateau at ss_rclow_110_1v62.
+     - settle testbench waveform, design failures
+   * - X6
+     - R6 still called the 100 pF limit cycle open, and the crossings, the
+       operating-points page and the pending list cited runs older than the
+       design.
+     - minor
+     - R6 is updated, and the pages and the pending list are rerun on the
+       widened window and name their runs.
+     - make crossings, make operating-points, signoff/pending
+   * - Y1
+     - A weak-inversion bias alone leaves a spread near 1.9, and the top of
+       the window still needs about 6 degrees.
+     - serious
+     - Both levers were taken. The bias alone left the top at 44.7 degrees,
+       and M11 at 9/0.5 with Ra moved bought 6.3 degrees at equal unity-gain
+       frequency.
+     - spec:phase_margin at ss_rclow_110_1v62, riba_crossings
+   * - Y2
+     - The bias draws about 47 uA, not 25, so only about 10 uA is free under
+       490 uA at tt.
+     - serious
+     - The window's fix adds no current. The wider tail takes its share from
+       the cascode branches, and the supply current at tt is 481 uA.
+     - spec:supply_current
+   * - Y3
+     - Known misses sat at crossings that CI never ran.
+     - serious
+     - signoff/riba_crossings.toml runs the unity-gain frequency, phase
+       margin and function rows at ss with low passives at 1.98 V at both
+       temperatures, and at ff with high passives at 110 C and 1.98 V.
+     - riba_crossings in CI
+   * - Y5
+     - The offset table's weights did not give its own entries, and the
+       minimum areas gave 1.21 mV against 1.1 mV.
+     - minor
+     - No first-stage device's area changed. The offset sigma reads 0.67 to
+       0.81 mV over the five corners with the extracted core.
+     - spec:offset_sigma

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each failure met while the first cut was brought up, with its cause and fix.
+Each failure met while the design was brought up, with its cause and fix.
 
 Inner Miller loop oscillation
 -----------------------------
@@ -148,7 +148,12 @@ pole and zero map) against the 100 pF crossing (near 40 MHz), and by the
 unity-gain frequency spread of about 1.8 between ss_cold and ff_hot, which
 comes from res_high_po and the MIM moving together. Closing it needs gmb near
 20 gm1 (now about 10), which costs offset and supply current in the fold
-sinks and the load mirror. The margins reached are given in the README.
+sinks and the load mirror. The wider M11 of the window's fix (section Window
+over the ranges) buys outer margin with inner margin, and the inner loop now
+keeps 12.8 degrees at ss_cold and 100 pF (signoff run of 4f7fb12). In a rerun
+of that run's load-step deck with N1, N2 and NG saved, a 100 uA step rings on
+N2 at about 47 MHz and decays by a factor of about 1.5 every 50 ns, and every
+step and load-step row is met.
 
 Headroom at the crossings
 -------------------------
@@ -160,8 +165,11 @@ M14 and M15 run at 1.3 uA per square so that N1 sits lower, and VBPC comes
 from a 1.25 uA per square lvt diode and a res_high_po drop, which varies less
 with the bias current. A regular-Vt load mirror, tried for its better
 matching, left M5 250 mV in triode at ss with low passives and 110 C. M14 at
-OUT 0.2 V and XMN3 at ss, low passives, 110 C and 1.62 V stay under 50 mV
-(operating points page).
+OUT 0.2 V and XMN3 at ss, low passives, 110 C and 1.62 V stayed under 50 mV
+until the weak-inversion bias (section Window over the ranges), which brought
+XMN3 to 122 mV in design-time runs. In the operating-points run of 4f7fb12
+every device keeps 50 mV or more, the least being M8A with 53 mV at ff, high
+passives, 110 C and 1.98 V.
 
 Overshoot after a supply ramp and after EN rises
 ------------------------------------------------
@@ -217,7 +225,9 @@ The crossing of ff at 110 C with the low supply and 500 pF, kept as the row
    6da3a45).
 
 The case is the fastest outer loop against the slowest output stage, the same
-window that limits the inner-loop margin.
+window that limits the inner-loop margin. The wider M11 of the window's fix
+(section Window over the ranges) brings it to 53.9 degrees (signoff run of
+4f7fb12).
 
 Crossings of the ranges
 -----------------------
@@ -230,8 +240,10 @@ with high passives, where it is lowest. The two ends are the window of the
 inner loop described above, and moving Cm1 moves the misses from one end to
 the other. The function error reads 0.520% at ff, high passives, 110 C and
 1.98 V, from a systematic input offset of -0.96 mV there. The short cascodes
-(150/0.5) carry a VDS that differs by about 0.6 V between M5 and M6. These
-cases are listed as pending.
+(150/0.5) carry a VDS that differs by about 0.6 V between M5 and M6. The
+window's fix (section Window over the ranges) meets every row at every
+crossing in the crossings run of 4f7fb12: 52.4 degrees and 2.57 MHz at the two
+ends, and a function error of 0.435% at worst.
 
 CI run time
 -----------
@@ -261,3 +273,276 @@ configuration the ten start-up runs of the start-up fault had two of the
 eight cores. ``make signoff`` therefore asks for four runs a core. CI on a
 clean clone of 6e55d43 then took 8.7 minutes (522 s), with the main
 configuration's specification checks at 401 s and its faults at 63 s.
+
+Window over the ranges
+----------------------
+
+The crossings run of the design before this change (``make crossings`` on
+commit 637456b, extracted core) read a unity-gain frequency of 2.30 MHz at ff
+with high passives, -10 C and 1.62 V, and a phase margin of 45.8 degrees at
+G = 1 and 500 pF at ss with low passives, 110 C and 1.62 V. The unity-gain
+frequency follows gm1/(2 pi Cm1) and spread by 2.22 over the crossings. The
+beta multiplier ran in moderate to strong inversion, so its current went as
+1/(mu R^2), and the passives and the fast transistors both moved gm1 against
+Cm1. The two crossings are now locked corners, and the window was widened
+with two levers, each tried first in design-time runs on a scratch copy.
+
+The bias. XMA and XMB1 to XMB4 now run in weak inversion (40/1 and four
+160/1, about 0.12 uA per square) with K = 16, so the current is near
+n UT ln(16)/R and gm1 of the weak-inversion pair follows 1/R. XR1 is 1.41/82.2
+for the same 4.8 uA at tt, and XR2 is 0.69/86.8, which shares the headroom
+between XM7 (cold, low passives) and XM8A (hot, high passives). The spread
+over the 24 crossings fell from 2.22 to 1.84 in design-time runs, with the
+bottom moved from 2.30 to 2.61 MHz by a tail of 64/2 in place of 60/2. The
+wider tail costs no supply current, because the fold sinks set the first
+stage's total current. Attempts:
+
+1. K = 4 with 80/1 devices (gm1 spread 1.47 between the two ends in an
+   operating-point screen), K = 8 with 80/1 (1.45) and K = 16 with 40/1
+   (1.43, taken). Longer devices did not help, and the bias current's move
+   from 1.62 to 1.98 V fell from 5.5% at K = 4 to 2.7% at K = 16.
+2. Six Cm1 units of 27.8 um (9.3 pF) set the bottom at 2.63 MHz but cost
+   3.9 degrees at the top. The tail at 64/2 cost 2.1 degrees and was taken.
+   Raising the whole bias instead would have cost about 23 uA at tt.
+3. An input pair of the same area at 600/1.5 raised gm1 by 15 to 25%, but its
+   gm/Id fell less from -10 to 110 C than the bias current rose, so the
+   spread grew to 1.97 and the margin at the top fell by 5 degrees. Not
+   taken.
+
+The bias lever alone left the top at 44.7 degrees at a higher unity-gain
+frequency, because the non-dominant poles fall with the bias current as the
+unity-gain frequency does.
+
+The margin at the top. Ideal elements in a scratch copy ranked the levers at
+ss_rclow_110_1v62, G = 1 and 500 pF, from 45.8 degrees:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever (ideal unless marked)
+     - Margin (deg)
+     - Inner margin, ss_cold, 100 pF (deg)
+   * - None
+     - 45.8
+     - 20.0
+   * - Ideal load mirror, M5's current copied into N1
+     - 66.7
+     - 14.7
+   * - Mirror of a quarter of the area, 64/4 (transistors)
+     - 54.7
+     - 13.2
+   * - Extracted capacitance of TAIL, NB and NA removed
+     - 47.1
+     - 27.6
+   * - Extracted capacitance of N1 removed (160 fF)
+     - 48.9
+     - 17.3
+   * - 10 pF from VBNC to VSS
+     - 49.1
+     - 10.4
+   * - 0.5 mS more gm3, in parallel with M13
+     - 52.0
+     - 19.6
+   * - 0.5 mS more gmf, in parallel with M14
+     - 48.0
+     -
+
+The mirror's doublet is worth about 20 degrees, but it cannot be bought back
+cheaply. A capacitor that feeds the mirror forward helps only if its current
+enters N1 with the opposite sign to NM's swing, and the only node that swings
+that way (PA) swings a third as far, so it would need about 36 pF. Degeneration
+has no headroom under XM7 (52 mV at ff_rchigh_m10_1v62), and the resistors'
+mismatch would add offset of about 0.38 V times dR/R. The output stage's gm3
+gives most for the least, so M11 is now wider at the same current:
+
+1. M11 at 7/0.5 in place of 3.5/0.5: 51.7 degrees at the top, inner margin
+   14.4 degrees at ss_cold and 100 pF, every step and load-step row met.
+2. M11 at 14/0.5: 54.8 degrees, but the 100 uA sourcing load step at ss_cold
+   and 100 pF cycled for its whole window (OUT 16.1 mV and N2 144 mV peak to
+   peak, load settling 3.49 us). Not taken.
+3. M11 at 9/0.5, taken, with Ra moved under the fold sinks with its NA end
+   up, which cuts NA's trunk from 447 to 138 um and its capacitance to the
+   substrate from 147 to 122 fF, worth about 1.4 degrees of inner margin.
+
+With both levers the top read 51.2 degrees with Cm1 at six units of 28.3 um
+and 52.4 degrees with the six units of 28.6 um (4.57 MHz), where the bottom
+reads 2.57 MHz. Three further levers were tried on the combined design:
+
+1. 3 and 8 pF from VBNC to VSS (ideal): the margin at the top rose to 52.0
+   and 52.5 degrees, but the inner margin at ss_cold and 100 pF fell to 3.3
+   and 1.8 degrees. Not taken.
+2. Cm2's bottom plate on N2 instead of NA: 0.3 degrees more inner margin and
+   0.2 degrees less at the top. Not taken.
+3. M9, M14 and M15 a quarter wider, at the same currents: 0.6 degrees less at
+   the top and 1.3 degrees less inner margin. Not taken.
+
+Cm1 stays at 9.9 pF, and the crossings run of 4f7fb12 reads 2.57 to 4.66 MHz
+at 500 pF, a spread of 1.81, with every row met at every crossing. The trade
+between the two ends is this. With the spread that remains (about 1.77
+between ss_rclow_110_1v62 and ff_rchigh_m10_1v62), a bottom of 2.6 MHz leaves
+51.2 degrees at the top at IN 0.4 V and 49.0 degrees at IN 0.2 V, under the
+specification's 50 degrees. The phase margin was chosen, so the bottom sits
+at 2.57 MHz against the 2.5 MHz limit, under the 2.6 MHz target, and the top
+reads 52.4 degrees at IN 0.4 V and 50.3 degrees at IN 0.2 V, under the
+52-degree target (signoff run of 4f7fb12). Most of the remaining spread is
+the passives' (about 1.65), which the bias cannot follow, because the MIM's
+spread is not the resistor's.
+
+Notch on the rising step at G = 2
+---------------------------------
+
+Before the window was widened (commit 637456b), the rising 400 mV step at
+G = 2 into 500 pF was not monotonic at tt and ff_hot. OUT stopped at 0.893 V
+at tt and fell by 8.6 mV, and at ff_hot it stopped at 0.969 V and fell by
+34.7 mV, before it rose to its final level (settle testbench, 0.5 ns step,
+extracted core, design-time runs). The steps into 100 and 220 pF were
+monotonic.
+
+The cause is the slew of N2. While the input pair is fully switched, N1 sits
+at its lower limit (0.31 V at tt, 0.34 V at ff_hot), where M9, M14 and M15 are
+off and the inner loop is open. N2 then rises only at the current of M10 into
+Cm2, about 2.3 V/us at tt, so the current of M13 ramps rather than steps and
+OUT accelerates. OUT reaches the slew rate that the tail current sets through
+Cm1 (about 3 V/us) only near 0.84 V at tt and 0.93 V at ff_hot. N1 then
+leaves its limit and overshoots to 0.73 V (0.77 V at ff_hot), and M9 with the
+gma path pulls N2 from 1.32 to 0.65 V within 25 ns (1.49 to 0.25 V within
+30 ns at ff_hot). M13 drops
+from 1.45 mA to 22 uA (2.0 mA to 3 uA) while M14 sinks up to 220 uA (460 uA),
+so OUT falls until the inner loop has recovered. At ff_hot the lead capacitor
+makes FB lead OUT/2 by about 29 mV during the slew, so FB passes IN by 10 mV
+and the pair reverses as well. HOLD stays low throughout.
+
+The candidates were separated with the same deck at tt and ff_hot:
+
+1. M9 and M10 at twice their width, which doubles the slew current of N2 at
+   the same operating point. The step is monotonic at both corners and
+   settles in the same time (0.60 and 0.42 us). At 1.25 times the width the
+   step is monotonic at tt and keeps a 9.4 mV notch at ff_hot.
+2. An ideal clamp that holds N1 above 0.5 V keeps the inner loop closed. The
+   step at tt is monotonic.
+3. An ideal clamp that keeps M13 above 84 uA leaves a 7.9 mV notch at tt, so
+   the class-AB hand-over follows from the fall of N2 and is not the cause.
+4. Without the lead capacitor the notch at tt is 12 mV at 0.966 V, and
+   ff_hot overshoots by 71 mV. With one of its three units, 9.1 mV and an
+   overshoot of 28 mV. The lead capacitor only moves the event below the
+   final level.
+5. An ideal clamp of NA at VDD turns the event into overshoots of 5 mV at tt
+   (followed by a 66 mV dip) and 149 mV at ff_hot, so the Cm2-Ra path takes
+   part in the recovery rather than causing it.
+
+Removing it with attempt 1 costs 24 uA at tt, which the supply budget does not
+have. The wider M11 of the window's fix (section Window over the ranges) needs
+a smaller swing of N2 for the same current in M13, so it removes most of the
+notch for free. In the signoff run of 4f7fb12 the rising step is monotonic
+at tt and ff_hot, and at ss_rclow_110_1v62 and 500 pF it keeps a plateau near
+0.9 V with a dip of 1.5 mV, outside the 1% band. No step overshoots its final
+level, and the slowest settles in 0.77 us.
+
+Offset that follows the supply
+------------------------------
+
+Without mismatch the input offset ran from -0.49 to +0.23 mV at 1.62 V and
+from -0.96 to -0.13 mV at 1.98 V over the 24 crossings before the window was
+widened (commit 637456b), and the function error at ff, high passives, 110 C
+and 1.98 V read 0.521%. The runs below were made on that design. The offset follows
+the voltage between NM and N1, the drains of the two mirror branches. NM sits
+one lvt gate voltage below VDD and N1 at the gate voltage of M9, so NM - N1
+runs from -0.18 V (ss, low passives, -10 C, 1.62 V) to 0.56 V (ff, high
+passives, 110 C, 1.98 V).
+
+Ideal what-if runs at that worst crossing split the offset, on the extracted
+core for the first four rows and on the schematic (which reads the same
+-0.961 mV) for the last two. A branch held at a voltage keeps its current,
+which an ideal source passes on to the node it came from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - What-if at ``ff_rchigh_110_1v98``
+     - Offset (mV)
+   * - None
+     - -0.961
+   * - Drain of M5 held at V(N1)
+     - -0.292
+   * - Drain of M8A held at V(N1)
+     - -0.668
+   * - Both
+     - -0.002
+   * - Drain of M3 held at V(NB)
+     - -0.318
+   * - Drain of M1 held at V(NB)
+     - -0.931
+
+Two thirds of it come from the cascodes M5 and M6 and the fold sinks. With
+0.93 V across M5 and 0.37 V across M6, the drain-induced barrier lowering of
+the 0.5 um cascodes puts FA 4.7 mV above NB. The fold sinks sit at 0.24 V,
+only 67 mV above their VDsat of 0.176 V, on the knee of their output curve
+with gds of 23 to 26 uS. A lone 300/8 sink at 100 uA reads 23.5 uS at 0.24 V,
+8.9 uS at 0.30 V and 5.6 uS at 0.35 V, the same at 600/16, so the length does
+not help. The 4.7 mV thus becomes 0.11 uA, 0.63 mV at the input. The other
+third is the same effect in the load mirror. M8A and M8B (0.27 V against
+0.82 V) put PB 4.9 mV below PA, and M7A and M7B, 73 mV above their VDsat,
+turn that into current at about 10.5 uS. The pair's drains add 0.03 mV.
+
+Attempts, from operating points on the schematic, which match the extracted
+core here, with the phase margin at ``ss_rclow_110_1v62``, G = 1 and 500 pF
+on the schematic (49.2 degrees unchanged, 45.8 extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Worst offset (mV)
+     - Phase margin (deg)
+   * - M5 and M6 150/1
+     - -0.795
+     -
+   * - M5 and M6 300/0.5
+     - -0.702
+     -
+   * - M5 and M6 300/1
+     - -0.585
+     - 48.4
+   * - M5 and M6 300/2
+     - -0.609
+     -
+   * - M5 and M6 600/2
+     - -0.505
+     -
+   * - M5 and M6 600/1
+     -
+     - 43.5
+   * - M8A and M8B 720/4
+     - -0.866
+     - 40.6
+   * - M5 and M6 300/1, M8A and M8B 720/4
+     - -0.489
+     - 40.5
+   * - M3 and M4 600/8
+     - +70
+     -
+   * - Fold nodes 30 and 60 mV higher (ideal source on the cascode gates)
+     - -0.740, -0.623
+     -
+   * - Drain of M5 held 0.25 V above FA (ideal)
+     - -0.09 to +0.34
+     -
+
+Longer cascodes load NB and FA and cost margin at the top of the window, and a
+longer mirror cascode costs far more. M3 and M4 at 600/8 doubled the sink
+current, because VBN is set for the drawn ratio, so the sinks' density can
+only fall together with XMN1 and XMN3 of the bias. The fold nodes can rise by
+about 20 mV at most, since the pair keeps 71 mV at ff_hot with IN at 0.2 V.
+The ideal drain of M5 at a fixed height above FA, independent of the supply,
+meets 0.5 mV at the 17 crossings where its operating point converged (the
+ideal circuit latched at the other seven). It needs an extra cascode over M5
+whose gate sits about 0.25 V above VBNC. An lvt device on VBNC gives only
+0.10 to 0.15 V (150/0.5 at 90 uA, ff and 110 C, reads 0.44 V against 0.55 V
+for the nfet_01v8 cascode), which leaves M5 at the knee of weak inversion, so
+it takes a new bias line and a new port on the core. No change was taken.
+
+The weak-inversion bias of the window's fix lowered the sinks' current at the
+hot crossings with high passives, and the crossings run of 4f7fb12 reads
+-0.37 to +0.17 mV at 1.62 V and -0.78 to -0.17 mV at 1.98 V. Four crossings at
+1.98 V stay beyond 0.5 mV (worst -0.78 mV at ``ff_rchigh_110_1v98``), and the
+function error there is 0.435% against 0.5%. The miss is listed as pending.
