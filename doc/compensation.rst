@@ -19,7 +19,8 @@ Sizes
      - Set by
    * - Cm1
      - 9.9 pF
-     - unity-gain frequency at ss_cold against the outer margin at ff_hot
+     - unity-gain frequency at ff_rchigh_m10_1v62 against the outer margin at
+       ss_rclow_110_1v62
    * - Cm2
      - 9.9 pF
      - Cm2-Ra zero near 2.5 MHz, below every inner crossing
@@ -32,6 +33,10 @@ Sizes
    * - Output quiescent current (M14)
      - 90 uA at tt
      - width ratio of M14 to M9 (3.75)
+   * - M11
+     - 9/0.5
+     - gm3 at the same current, outer margin at the top of the window against
+       the inner margin at 100 pF
 
 The small-signal values at tt, each relation of the paper evaluated from them,
 and the measured poles and zeros of both loops at 100 and 500 pF are in the
@@ -60,6 +65,20 @@ Ra is a resistor, not the diode of the paper's circuit (DACRNM paper, Section
 III). A diode on NA turns off whenever Cm2 pulls NA up, and the ac-boosting
 gain then rises during large swings, which kept the amplifier in a limit cycle
 after large steps at 100 and 220 pF.
+
+Window over the ranges
+----------------------
+
+The outer loop crosses near gm1/(2 pi Cm1), so its crossing moves with the
+bias current against the MIM capacitance. The beta multiplier runs in weak
+inversion (K = 16), which makes its current n UT ln(16)/R and gm1 of the
+weak-inversion pair close to a fixed multiple of 1/R. What remains of the
+spread is mostly the resistors against the capacitors, about 1.8 from ff with
+high passives at -10 C (2.57 MHz at 500 pF) to ss with low passives at 110 C
+(4.57 to 4.66 MHz). The top of that window sets the phase margin, and M11 is
+wide for gm3 at the same current, which bought about 6 degrees there at the
+cost of inner margin at 100 pF. The attempts are in the design failures
+(section Window over the ranges).
 
 Inner Miller loop
 -----------------
