@@ -366,7 +366,7 @@ gives most for the least, so M11 is now wider at the same current:
 
 With both levers the top read 51.2 degrees with Cm1 at six units of 28.3 um
 and 52.4 degrees with the six units of 28.6 um (4.57 MHz), where the bottom
-reads 2.57 MHz. Three further levers were tried on the combined design:
+reads 2.57 MHz. Four further levers were tried on the combined design:
 
 1. 3 and 8 pF from VBNC to VSS (ideal): the margin at the top rose to 52.0
    and 52.5 degrees, but the inner margin at ss_cold and 100 pF fell to 3.3
@@ -375,6 +375,14 @@ reads 2.57 MHz. Three further levers were tried on the combined design:
    0.2 degrees less at the top. Not taken.
 3. M9, M14 and M15 a quarter wider, at the same currents: 0.6 degrees less at
    the top and 1.3 degrees less inner margin. Not taken.
+4. An input pair of the same area at 200/4.5, whose gm/Id falls with
+   temperature as the bias current rises. The spread between the two ends
+   fell from 1.77 to 1.71, but gm1 fell by 17%. With Cm1 at six units of
+   26 um (8.2 pF) the bottom came back to 2.61 MHz and the top fell to
+   46.1 degrees, because the non-dominant poles fall with Cm1. With the tail
+   at 80/2 instead, the bottom read 2.51 MHz and the top 51.7 degrees at
+   4.25 MHz, since the longer pair and the smaller cascode current lower the
+   poles at NB and TAIL. Not taken.
 
 Cm1 stays at 9.9 pF, and the crossings run of 4f7fb12 reads 2.57 to 4.66 MHz
 at 500 pF, a spread of 1.81, with every row met at every crossing. The trade

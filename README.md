@@ -39,40 +39,47 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
 ## Results
 
 The datasheet (`doc/datasheet.rst`) gives every figure with its conditions,
-its minimum, typical and maximum over the corners tt, ss_cold, ss_hot, ff_cold
-and ff_hot, its source and its run. The table below holds the specification's
-rows, each the worst over those corners, from `signoff run` of commit 6da3a45
-(the specification checks of both configurations) on 2026-12-25. `.ci/run` on
-a clean clone of 6e55d43 gave the same figures in both configurations' tables
-of values, ended in SIGNOFF OPEN for `signoff/riba.toml` (open only on the
-pending phase-margin row), caught the three planted faults there and the one
-of the core, ended in SIGNOFF PASS for `signoff/riba_core.toml`, and took 8.7
-minutes on 8 cores. Every
-testbench runs the extracted core (capacitance only) with the other blocks as
-schematics.
+its minimum, typical and maximum over the corners, its source and its run.
+The five corners are tt, ss_cold (slow transistors with high resistors and
+capacitors, 1.62 V, -10 C), ff_hot (fast with low, 1.98 V, 110 C), and the
+two crossings of the ranges where the passives move against the transistors
+and the loop's window has its ends: ss_rclow_110_1v62 (slow transistors, low
+resistors and capacitors, 110 C, 1.62 V), where the unity-gain frequency is
+highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
+1.62 V), where the unity-gain frequency is lowest. A second configuration,
+`signoff/riba_crossings.toml`, holds the unity-gain frequency, phase-margin and
+function rows at three more crossings with the high supply.
+
+The table below holds the specification's rows, each the worst over the five
+corners, from `signoff run` of commit 4f7fb12 (all three configurations) on
+2026-12-25. Every testbench runs the extracted core (capacitance only) with the
+other blocks as schematics.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| Input offset sigma, 30 samples | 1.5 mV max | 0.955 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.151% | ff_hot, G = 2 | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 115 dB | ff_hot | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.52 MHz | ss_cold | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 51.8 deg | ff_hot, 500 pF | met |
-| 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.82 us | ss_cold | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 480 uA | tt | met |
-| PSRR at 100 kHz (stretch) | 40 dB min | 56.8 dB | ss_cold | met |
-| Model unity-gain frequency against the transistors | within 15% | -6.1% | ff_hot | met |
+| Input offset sigma, 30 samples | 1.5 mV max | 0.813 mV | ss_cold | met |
+| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.146% | ff_hot, G = 2 | met |
+| Open-loop DC gain, 20 kOhm | 85 dB min | 117 dB | ff_hot | met |
+| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.57 MHz | ff_rchigh_m10_1v62 | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 52.4 deg | ss_rclow_110_1v62, 500 pF | met |
+| 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.77 us | ff_rchigh_m10_1v62 | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 481 uA | tt | met |
+| PSRR at 100 kHz (stretch) | 40 dB min | 52.2 dB | ss_rclow_110_1v62 | met |
+| Model unity-gain frequency against the transistors | within 15% | -6.5% | ss_rclow_110_1v62 | met |
 
-Of the project's own rows, two are missed and pending: the phase margin at
-G = 1 and 500 pF at ff with 110 C and 1.62 V (49.6 degrees against 50), and
-the inner-loop margin, a stretch row (20.0 degrees at ss_cold and 100 pF
-against 45). The unity-gain frequency and the phase margin at ff_hot each
-meet their limit by 1 to 4%. They are the two ends of the inner Miller loop's
-window (see the compensation note and the design failures), and the crossings
-of the ranges (`make crossings` on commit 58e9282, see Crossings) miss both at
-the extremes of the passives, which the pending list carries. The large-step,
-load-step and ringing rows, each simulated with a 0.5 ns maximum step, gate
-and are met at every corner and load.
+At the crossings of `signoff/riba_crossings.toml` the same run reads 2.73 MHz
+at least, 53.5 degrees at least and a function error of 0.435% at most, all
+met. Every row of the project is met but the inner-loop margin, a stretch
+row (12.8 degrees at ss_cold and 100 pF against 45). The large-step, load-step
+and ringing rows, each simulated with a 0.5 ns maximum step, gate and are met
+at every corner and load. Over the 24 crossings of the ranges (`make
+crossings` on commit 5fab3a2, see Crossings) every row is met, and every
+device keeps 50 mV above its saturation voltage (`make operating-points`).
+Three design targets that keep margin against the limits are missed and
+pending, with the trade recorded in the design failures (section Window over
+the ranges): a unity-gain frequency of 2.6 MHz at the bottom of the window
+(2.57), 52 degrees at its top with IN at 0.2 V (50.3), and a systematic offset
+of 0.5 mV (-0.78 mV at ff with high passives, 110 C and 1.98 V).
 
 ## Core layout
 
@@ -81,7 +88,7 @@ input pair as a common-centroid array with a dummy at each end of every row,
 the fold sinks and the load mirror as common-centroid pairs of rows, the
 cascodes interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra
 above the wells, and guard rings on every well and on the substrate. Every
-port is labelled on metal 3 at the top of its trunk. The cell is 92,546 um2.
+port is labelled on metal 3 at the top of its trunk. The cell is 92,333 um2.
 `signoff/riba_core.toml` checks it (DRC, LVS, capacitance extraction) and holds
 the phase margin with the extracted core in the whole loop, and
 `signoff/riba.toml` runs every testbench with the extracted core.
