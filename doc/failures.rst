@@ -416,9 +416,9 @@ leaves its limit and overshoots to 0.73 V (0.77 V at ff_hot), and M9 with the
 gma path pulls N2 from 1.32 to 0.65 V within 25 ns (1.49 to 0.25 V within
 30 ns at ff_hot). M13 drops
 from 1.45 mA to 22 uA (2.0 mA to 3 uA) while M14 sinks up to 220 uA (460 uA),
-so OUT falls until the inner loop has recovered. At ff_hot the lead capacitor
-makes FB lead OUT/2 by about 29 mV during the slew, so FB passes IN by 10 mV
-and the pair reverses as well. HOLD stays low throughout.
+so OUT falls until the inner loop has recovered. At ff_hot the divider's
+lead capacitor makes FB lead OUT/2 by about 29 mV during the slew, so FB
+passes IN by 10 mV and the pair reverses as well. HOLD stays low throughout.
 
 The candidates were separated with the same deck at tt and ff_hot:
 
@@ -430,10 +430,10 @@ The candidates were separated with the same deck at tt and ff_hot:
    step at tt is monotonic.
 3. An ideal clamp that keeps M13 above 84 uA leaves a 7.9 mV notch at tt, so
    the class-AB hand-over follows from the fall of N2 and is not the cause.
-4. Without the lead capacitor the notch at tt is 12 mV at 0.966 V, and
-   ff_hot overshoots by 71 mV. With one of its three units, 9.1 mV and an
-   overshoot of 28 mV. The lead capacitor only moves the event below the
-   final level.
+4. Without the divider's lead capacitor the notch at tt is 12 mV at
+   0.966 V, and ff_hot overshoots by 71 mV. With one of its three units,
+   9.1 mV and an overshoot of 28 mV. That capacitor only moves the event
+   below the final level.
 5. An ideal clamp of NA at VDD turns the event into overshoots of 5 mV at tt
    (followed by a 66 mV dip) and 149 mV at ff_hot, so the Cm2-Ra path takes
    part in the recovery rather than causing it.
