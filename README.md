@@ -73,7 +73,7 @@ met. Every row of the project is met but the inner-loop margin, a stretch
 row (12.8 degrees at ss_cold and 100 pF against 45). The large-step, load-step
 and ringing rows, each simulated with a 0.5 ns maximum step, gate and are met
 at every corner and load. Over the 24 crossings of the ranges (`make
-crossings` on commit 5fab3a2, see Crossings) every row is met, and every
+crossings` on commit 5a97c6b, see Crossings) every row is met, and every
 device keeps 50 mV above its saturation voltage (`make operating-points`).
 Three design targets that keep margin against the limits are missed and
 pending, with the trade recorded in the design failures (section Window over
