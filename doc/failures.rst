@@ -553,4 +553,9 @@ The weak-inversion bias of the window's fix lowered the sinks' current at the
 hot crossings with high passives, and the crossings run of 4f7fb12 reads
 -0.37 to +0.17 mV at 1.62 V and -0.78 to -0.17 mV at 1.98 V. Four crossings at
 1.98 V stay beyond 0.5 mV (worst -0.78 mV at ``ff_rchigh_110_1v98``), and the
-function error there is 0.435% against 0.5%. The miss is listed as pending.
+function error there is 0.435% against 0.5%. One more attempt was made on the
+widened window: fold sinks at 600/8 with XMN1 at 108/8, for the same current
+at half the density. The offset grew to -2.34 mV at ``ff_rchigh_110_1v98``,
+and the unity-gain frequency at ss_rclow_110_1v62 fell from 4.57 to 3.40 MHz,
+so it was not taken and its cause was not pursued. The miss is listed as
+pending.
