@@ -52,7 +52,11 @@ function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
 corners, from `signoff run` of commit 4f7fb12 (all three configurations) on
-2026-12-25. Every testbench runs the extracted core (capacitance only) with the
+2026-12-25. `.ci/run` on a clean clone of 2fb437b with an empty HOME gave the
+same figures in all three configurations' tables of values, ended in SIGNOFF
+PASS for each, caught the three planted faults of `signoff/riba.toml` and the
+one of the core, and took 9.0 minutes on 8 cores (62.7 minutes of user CPU
+time). Every testbench runs the extracted core (capacitance only) with the
 other blocks as schematics.
 
 | Figure | Limit | Worst | Corner | Status |
