@@ -309,9 +309,10 @@ stage's total current. Attempts:
    spread grew to 1.97 and the margin at the top fell by 5 degrees. Not
    taken.
 
-The bias lever alone left the top at 44.7 degrees at a higher unity-gain
-frequency, because the non-dominant poles fall with the bias current as the
-unity-gain frequency does.
+The bias lever alone raised the margin at the top by only 1 degree (46.8
+degrees at 4.59 MHz, with the first tail), because the non-dominant poles
+fall with the bias current as the unity-gain frequency does. With the tail
+that sets the bottom at 2.61 MHz the top read 44.7 degrees at 4.72 MHz.
 
 The margin at the top. Ideal elements in a scratch copy ranked the levers at
 ss_rclow_110_1v62, G = 1 and 500 pF, from 45.8 degrees:
@@ -340,10 +341,10 @@ ss_rclow_110_1v62, G = 1 and 500 pF, from 45.8 degrees:
    * - 10 pF from VBNC to VSS
      - 49.1
      - 10.4
-   * - 0.5 mS more gm3, in parallel with M13
+   * - 0.5 mS more gm3 in the output stage
      - 52.0
      - 19.6
-   * - 0.5 mS more gmf, in parallel with M14
+   * - 0.5 mS more gmf in the output stage
      - 48.0
      -
 
