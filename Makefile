@@ -15,14 +15,19 @@ sim: layout
 test:
 	python3 -m unittest discover -s tests -v
 
-# magic exits 0 after a script error, so the gds is only there when the script ran to its end
+# every drawn block, one magic script each; layout/common.tcl holds their shared procedures
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
+
+# magic exits 0 after a script error, so a gds is only there when its script ran to its end
 layout:
-	rm -f build/layout/riba_core.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/riba_core.tcl </dev/null
-	test -s build/layout/riba_core.gds
+	rm -f build/layout/*.gds
+	for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$cell.gds || { echo "layout/$$cell.tcl did not write its gds" >&2; exit 1; }; \
+	done
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/riba_core.gds layout/riba_core.png
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/picture.py build/layout/$$cell.gds layout/$$cell.png || exit 1; done
 
 # four runs a core: signoff splits its runs among the planted faults, and the ten long runs of the start-up
 # fault would otherwise take turns on two of the eight cores
