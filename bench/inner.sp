@@ -1,5 +1,5 @@
 * riba inner miller loop, probe between out and the core's cm1 pin, outer loop closed
-.param vdd=1.8 vin=0.4 cload=500p gcode=0
+.param vdd=1.8 vin=0.4 cload=500p gcode=0 iload=0
 
 .include drive.inc
 VIN SRC 0 {vin}
@@ -13,6 +13,9 @@ XDECODE VDD 0 G0 G1 EN S0 S1 S2 S3 ENB riba_decode
 XDIVIDER 0 OUT FB S0 S1 S2 S3 riba_divider
 RL OUT 0 20k
 CL OUT 0 {cload}
+
+* drawn from out, so the output stage sources it
+ILOAD OUT 0 {iload}
 
 * tian probe, driver side first
 VPROBE OUT MILLER dc 0 ac 0
