@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff crossings operating-points pole-zero model-values model-sweep model-check datasheet lock clean
+.PHONY: function sim test layout picture signoff offset-sigma crossings operating-points pole-zero model-values model-sweep model-check datasheet lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -36,10 +36,17 @@ signoff: layout
 	  signoff run $$config -j $$(( $$(nproc) * 4 )) || exit 1; \
 	done
 
+# the offset sigma from 200 samples at the corner where CI's 30 read worst, extracted core; signoff sim exits 1
+# on a missed row, and the figure is still in its table
+OFFSET_CORNER ?= ss_cold
+offset-sigma: layout
+	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 200 -j $(JOBS) --out build/offset_sigma || test $$? -eq 1
+	grep '^offset_sigma,' build/offset_sigma/spec/values.csv
+
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,
 # which the table marks, and the table fails on a figure that is missing
 crossings: layout
-	signoff sim runs/crossings.toml loop offset function startup -j $(JOBS) --samples 0 --out build/crossings $(if $(CORNERS),--corner $(CORNERS)) || test $$? -eq 1
+	signoff sim runs/crossings.toml loop offset function startup inner damping -j $(JOBS) --samples 0 --out build/crossings $(if $(CORNERS),--corner $(CORNERS)) || test $$? -eq 1
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv doc/crossings.rst
 
 operating-points:

@@ -1,9 +1,15 @@
-* riba 1% settling of a 400 mV output step at g = 2
+* riba 1% settling of a 400 mV output step, g = 2 unless gcode and the input levels say otherwise
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
-.param vdd=1.8 cload=500p gcode=3
+.include ../circuits/riba_bias.spice
+.include ../circuits/riba_core.spice
+.include ../circuits/riba_stage2.spice
+.include ../circuits/riba_output.spice
+.include ../circuits/riba_divider.spice
+.include ../circuits/riba_decode.spice
+.param vdd=1.8 cload=500p gcode=3 vlow=0.3 vhigh=0.5
 
-VIN SRC 0 pwl(0 0.3 0.2u 0.3 0.21u 0.5 3.7u 0.5 3.71u 0.3)
+VIN SRC 0 pwl(0 {vlow} 0.2u {vlow} 0.21u {vhigh} 3.7u {vhigh} 3.71u {vlow})
 .include drive.inc
 .include dut.inc
 

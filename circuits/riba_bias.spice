@@ -13,17 +13,17 @@ XMB4 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3
 XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=82.2
 
 * vbn for the fold sinks
-XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=40 l=2 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 20 uA, so vbn settles with the rest of the bias after an enable
-XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=54 l=8 nf=4 ad=7.83 as=11.745 pd=55.16 ps=82.74 $ same density as xm3 and xm4
+XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA pays for the gma path; 5 uA let vbn settle after hold and out overshot 40% at ff_hot
+XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.5 l=8 nf=2 ad=4.133 as=8.265 pd=29.08 ps=58.16 $ 5% under the density of xm3 and xm4, so the sinks carry 100 uA
 
 * vbnc, a dense diode sets the fold nodes about 0.25 V up
 XMP4 VBNC VBP VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMN2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 12 uA per square
 
 * vbpc, a dense lvt diode leaves about 0.5 V across xm7
-XMN3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=27 l=8 nf=2 ad=3.915 as=7.83 pd=27.58 ps=55.16
-XMP5 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 1.25 uA per square
-XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.69 l=86.8 $ splits the headroom between xm7 (cold, low r) and xm8a (hot, high r)
+XMN3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 5 uA
+XMP5 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per square
+XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ twice the squares at half the current; splits the headroom between xm7 (cold, low r) and xm8a (hot, high r)
 
 * start-up, off once vbn rises
 XMS1 SX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -32,13 +32,13 @@ XMS3 VBP SX NX VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 
 XMS4 VDD SX VBN VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ charges the 40 pF of fold-sink gates, 5 uA alone took 40 us at ss_cold
 XMS5 VBPC SX VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vbpc down with vbn, so n1 is not left low while xm8b is still off
 
-* output hold, released about half a microsecond after vbn has risen
+* output hold, released about a microsecond after vbn has risen
 * the second stage is held low until the whole bias has settled, or out runs up to the rail while n1 is still
 * far from its operating point, and cm2 couples a fast supply ramp into n2
 XRH EN HOLD VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 0.9 mohm from en, so hold rises with the supply
 XMHD HOLD VBND VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide, so it pulls hold low against xrh soon after vbnd rises, at ss_cold too
-XRD VBN VBND VSS sky130_fd_pr__res_high_po w=0.35 l=500
-XCD VBND VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, with xrd a 0.45 us delay
+XRD VBN VBND VSS sky130_fd_pr__res_high_po w=0.35 l=1000 $ 0.45 us left out 11% high after en at ss_rclow_110_1v62, as vbn was still rising
+XCD VBND VSS sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, with xrd a 0.9 us delay
 
 * power-down
 XMD1 VBP EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

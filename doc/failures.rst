@@ -155,6 +155,156 @@ of that run's load-step deck with N1, N2 and NG saved, a 100 uA step rings on
 N2 at about 47 MHz and decays by a factor of about 1.5 every 50 ns, and every
 step and load-step row is met.
 
+Inner loop at light load
+------------------------
+
+The window's fix left the inner Miller loop 12.8 degrees at ss_cold and
+100 pF with G = 1 and IN at 0.4 V. Its gain follows the current of M13, so at
+G = 2 with IN at 0.6 V and 100 uA drawn from OUT it kept 2.5 degrees at
+ss_cold and 1.3 degrees at ff with high passives, -10 C and 1.98 V, and a
+100 uA load step rang on N2 at about 50 MHz with a damping factor near 0.02.
+The crossing lies near gmb/Cm1, so the margin left is set by the pole of Ra
+with the capacitance of NA and N2, and by the capacitance on N1.
+
+The attempts below were design-time runs on scratch copies with the extracted
+core and the second and output stages as schematics. Each column is the worst
+point of its kind: the inner margin at G = 2, IN 0.6 V, 100 uA drawn and
+100 pF at ss_cold and at ff_rchigh_m10_1v62 with 1.98 V, the outer margin at
+G = 1 and 500 pF at ss_rclow_110_1v62 with IN at 0.2 and 0.4 V, and the
+unity-gain frequency at ff_rchigh_m10_1v62.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Inner, ss_cold (deg)
+     - Inner, 1.98 V (deg)
+     - Outer, IN 0.2 V (deg)
+     - Outer, IN 0.4 V (deg)
+     - UGF (MHz)
+   * - None (the landed design)
+     - 2.5
+     - 1.3
+     - 50.3
+     - 52.4
+     - 2.57
+   * - 1. M9, M14 and M15 at half length and half width (l = 0.5), M11 7/0.5
+     - 8.1
+     - 6.4
+     - 54.7
+     - 56.4
+     - 2.55
+   * - 2. As 1, with Ra at half (1.41/13) and M15 at twice its width
+     - 21.3
+     - 20.5
+     - 50.1
+     - 52.7
+     - 2.59
+   * - 3. As 1, with Ra at two thirds and M15 at 1.5 times its width
+     - 16.9
+     - 15.7
+     - 52.0
+     - 54.2
+     - 2.57
+   * - 4. As 2, with M11 at 5 um
+     - 25.2
+     - 24.6
+     - 47.3
+     - 50.1
+     - 2.60
+   * - 5. As 2, with M9, M14 and M15 at l = 0.35 and the same W/L
+     - 22.2
+     - 21.1
+     - 52.0
+     - 54.5
+     - 2.58
+   * - 6. As 2, at l = 0.25
+     - 22.4
+     - 20.8
+     - 53.5
+     - 55.8
+     - 2.57
+   * - 7. As 5, with M11 at 6 um
+     - 24.1
+     - 23.2
+     - 51.0
+     - 53.5
+     - 2.58
+   * - 8. As 7, with M12 and M13 at l = 0.15
+     - 25.8
+     - 25.5
+     - 50.4
+     - 52.9
+     - 2.59
+   * - 9. As 6, with M15 trimmed to about 38 uA, M11 at 7 um and the bias cut by 15 uA
+     - 26.1
+     - 24.8
+     - 49.5
+     - 52.9
+     - 2.60
+   * - 10. As 9, with Cm2 of four units
+     - 26.9
+     - 25.9
+     - 51.5
+     - 54.9
+     - 2.61
+   * - 11. As 9, with Cm2 of five units
+     - 26.4
+     - 25.2
+     - 50.2
+     - 53.6
+     - 2.61
+
+Attempt 2 holds the levers that work: a lower Ra raises the NA and N2 pole,
+and a larger gma keeps A_ac. The shorter M9, M14 and M15 take gate
+capacitance off N1 and give outer margin back, which M11 then spends on the
+inner loop. Attempt 8 bought 2 degrees of inner margin for less outer margin
+than M11 does, but the shorter M13 leaks 1.8 uA with EN low at ff_hot and
+left OUT at 36 mV against 10 mV, so it was not taken. Cm2 of 9 and 12 units
+cost 2 to 4 degrees in both loops. Three more levers did not help:
+
+1. M10 at 10/0.5 or 14/0.7 in place of 20/1. The outer margin rose by 3 to
+   7 degrees, but M10's current rose from 24 to 28 or 34 uA and the currents
+   of M14 and M15 with it, about 27 uA or more at tt.
+2. M9, M14 and M15 from one finger of 1.125 um (4, 15 and 5 fingers). The
+   narrow fingers moved the currents and cost 5 degrees of outer margin with
+   IN at 0.2 V. One finger of 4.5 um for all three put M15 at 30 uA and the
+   outer margin at 49.2 degrees.
+3. The 20 uA VBN reference cut to 5 uA. The supply current at tt fell to
+   488 uA, but VBN had not settled when HOLD released N2, and OUT rose 41 to
+   65% above 0.8 V after a 1 us ramp at ff_hot and 28 to 44% after EN.
+
+Cm2 of four units (attempt 10) passed every small-signal row, but in the
+signoff run of that design the function row read 7.3% at ss_rclow_110_1v62.
+A 200 mV input step at G = 1 into 500 pF there left the loop in a limit cycle
+at 4.6 MHz, with OUT 77 mV and N2 0.92 V peak to peak, and M13 turning off in
+each cycle. With five units the rising step passed, but once the second and
+output stages were drawn the falling 400 mV step (IN 0.6 to 0.2 V) at G = 1
+cycled at OUT 0.2 V for the whole window. Six units settle every step in
+0.5 us or less there, so Cm2 stays at six units, and the project row
+``settling_g1`` now steps OUT by 400 mV at G = 1 into 100 and 500 pF at every
+corner.
+
+With six units and the drawn stages the outer margin with IN at 0.2 V read
+49.2 degrees. The fold sinks were then cut from 105 to 100 uA (XMN1 at 5%
+under their density), which lowers gmb by about 5% and frees 10 uA. That read
+50.3 degrees at the top with IN at 0.2 V and 53.4 with IN at 0.4 V, and 20.5
+to 22.8 degrees of inner margin at the worst points, least at ss with high
+passives, -10 C and 1.98 V.
+
+The HOLD delay followed the slower VBN. With the VBN reference at 10 uA the
+peak after EN at ss_rclow_110_1v62 and 500 pF read 11.2% and after a 1 us ramp
+11.6%, against 10%, because HOLD released N2 while VBN was still 40 mV low and
+OUT slewed with N1 at its lower limit. XRD at twice its length (a 0.9 us
+delay) brings both to 8.9%, and the start-up time at ss_cold to 4.0 us. The
+VBN reference at 20 uA read 8.1% but needs the 10 uA that the gma path takes.
+
+The trade chosen is the specification's 50 degrees with IN at 0.2 V over the
+inner loop's design target of 25 degrees. The design keeps 20 degrees or more
+of inner margin at every locked corner and crossing (signoff run and crossings
+run, see the README), and the ring after a 100 uA step falls by 4.5 or more
+per cycle.
+
 Headroom at the crossings
 -------------------------
 

@@ -6,6 +6,9 @@ set x0 0
 set y 0
 set right 0
 set regions {}
+set straps {}
+set wide {}
+set trunk_width 2
 
 proc start {cell} {
     file mkdir build/layout
@@ -44,20 +47,24 @@ proc indices {list} {
 }
 
 # m1 from a device terminal at height end to the bus of its net at height y
-proc connect {net x y end} {
+proc connect {net x y end {width 0.36} {height 0.26}} {
     global buses
-    rect m1 [expr {$x - 0.18}] [expr {min($y - 0.25, $end)}] [expr {$x + 0.18}] [expr {max($y + 0.25, $end)}]
-    via via1 $x $y 0.26
+    set half [expr {$width / 2.0}]
+    set reach [expr {$height / 2.0 + 0.12}]
+    rect m1 [expr {$x - $half}] [expr {min($y - $reach, $end)}] [expr {$x + $half}] [expr {max($y + $reach, $end)}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - $height / 2.0}] [expr {$x + 0.13}] [expr {$y + $height / 2.0}]
     set key [list $net $y]
     if {![dict exists $buses $key] || [dict get $buses $key] > $x} {
         dict set buses $key $x
     }
 }
 
-# row of one-finger devices {model w l gate left right}, gates to m2 buses
-# above and sources and drains to m2 buses below; returns its top and right
+# row of one-finger devices {model w l gate left right}, gates to m2 buses above and sources
+# and drains to m2 buses below; returns its top and right. source and drain straps stay
+# 0.14 um apart on fingers shorter than 0.3 um and stop at mid-diffusion on fingers narrower
+# than 1.4 um, and the nets in straps get wide buses with a via column at every terminal
 proc row {x y fingers} {
-    global pitch buses
+    global pitch straps wide
     set gates {}
     set channels {}
     set height 0
@@ -68,7 +75,15 @@ proc row {x y fingers} {
         foreach net [list $left $right] { if {$net ni $channels} { lappend channels $net } }
         set height [expr {max($height, $w)}]
     }
-    set bottom [expr {$y + [llength $channels] * $pitch + 1.5}]
+    set offset 0
+    foreach net $channels {
+        set width [expr {[dict exists $straps $net] ? [dict get $straps $net] : 0.4}]
+        set bus($net) [expr {$y + $offset + 0.3 + $width / 2.0}]
+        set column($net) [expr {max(0.26, $width - 0.2)}]
+        set offset [expr {$offset + $width + 1.2}]
+        if {$width > 0.4} { lappend wide [list $net $bus($net) $width] }
+    }
+    set bottom [expr {$y + $offset + 1.5}]
     set top [expr {$bottom + $height + 1.5}]
     set last_tap $x
     foreach finger [concat $fingers tap] {
@@ -86,11 +101,12 @@ proc row {x y fingers} {
         set cy [expr {$bottom + $w / 2.0 + 0.2}]
         place $cx $cy sky130::sky130_fd_pr__$model w $w l $l nf 1 guard 0 topc 1 botc 0 full_metal 1
 
-        set bus [expr {$top + 0.5 + [lsearch $gates $gate] * $pitch}]
-        connect $gate $cx $bus [expr {$cy + $w / 2.0 + 0.05}]
+        set gate_bus [expr {$top + 0.5 + [lsearch $gates $gate] * $pitch}]
+        connect $gate $cx $gate_bus [expr {$cy + $w / 2.0 + 0.05}]
+        set strap [expr {min(0.36, $l + 0.14)}]
+        set end [expr {min($cy - $w / 2.0 + 0.5, $cy - 0.18)}]
         foreach net [list $left $right] side {-1 1} {
-            set bus [expr {$y + 0.5 + [lsearch $channels $net] * $pitch}]
-            connect $net [expr {$cx + $side * ($l / 2.0 + 0.145)}] $bus [expr {$cy - $w / 2.0 + 0.5}]
+            connect $net [expr {$cx + $side * ($l / 2.0 + 0.145)}] $bus($net) $end $strap $column($net)
         }
         set x [expr {$x + $l + 1.08}]
     }
@@ -226,4 +242,28 @@ proc finish {cell} {
     puts "$cell [box size] um"
     gds write build/layout/$cell.gds
     quit -noprompt
+}
+
+# wide buses, via arrays and trunks over what trunks drew, up to the same top
+proc widen {left} {
+    global nets buses wide trunk_pitch trunk_width
+    set half [expr {$trunk_width / 2.0}]
+    foreach bus $wide {
+        lassign $bus net y width
+        set x [expr {$left + [lsearch $nets $net] * $trunk_pitch}]
+        set y1 [expr {$y - $width / 2.0}]
+        set y2 [expr {$y + $width / 2.0}]
+        rect m2 [expr {[dict get $buses [list $net $y]] - 0.3}] $y1 [expr {$x + $half}] $y2
+        rect via2 [expr {$x - $half + 0.1}] [expr {$y1 + 0.1}] [expr {$x + $half - 0.1}] [expr {$y2 - 0.1}]
+        lappend low($net) $y1
+    }
+    foreach net [array names low] {
+        set taps {}
+        dict for {bus start} $buses {
+            if {[lindex $bus 0] eq $net} { lappend taps [lindex $bus 1] }
+        }
+        set high [expr {max([tcl::mathfunc::max {*}$taps], [tcl::mathfunc::min {*}$taps] + 2.4) + 0.6}]
+        set x [expr {$left + [lsearch $nets $net] * $trunk_pitch}]
+        rect m3 [expr {$x - $half}] [tcl::mathfunc::min {*}$low($net)] [expr {$x + $half}] $high
+    }
 }

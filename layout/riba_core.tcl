@@ -5,10 +5,10 @@ set sink           {50 8 6}
 set cascode        {30 0.5 5}
 set mirror         {32 8 4}
 set mirror_cascode {45 2 8}
-set gma_sink       {14.4 1 1}
+set gma_sink       {5.4 0.25 1}
 
 # ra width and length
-set ra {1.41 26}
+set ra {1.41 13}
 
 # mim unit side and unit count
 set cm1 {28.6 6}

@@ -25,6 +25,11 @@ COLUMNS = [
     ("Function error", "function", {}, 3),
     ("Start-up, 1 us ramp", "startup", {"tramp": "1u"}, 1),
     ("Start-up, 1 ms ramp", "startup", {"tramp": "1m"}, 1),
+    ("Inner PM, G = 1, 100 pF", "inner_margin_g1", {"gcode": "0", "vin": "0.4", "cload": "100p"}, 1),
+    ("Inner PM, G = 2, 100 pF", "inner_margin_g2", {"gcode": "3", "vin": "0.6", "cload": "100p"}, 1),
+    ("Inner PM, G = 2, 100 pF, 100 uA", "inner_margin_drawn",
+     {"gcode": "3", "vin": "0.6", "iload": "100u", "cload": "100p"}, 1),
+    ("Ring peak ratio, G = 2, 100 pF", "ring_damping", {}, 2),
 ]
 
 INTRODUCTION = """\
@@ -52,6 +57,12 @@ offset from the offset bench at IN 0.4 V, the function error is the worst
 over IN 0.2, 0.4 and 0.6 V at every gain code after a supply ramp, and the
 start-up time is counted from the end of a 1 us or 1 ms supply ramp (0 when
 the output is already within 1% of 0.8 V as the ramp ends).
+
+The inner Miller loop is judged at 100 pF, its worst load. Its phase margin
+comes from the inner bench at G = 1 with IN 0.4 V, and at G = 2 with IN 0.6 V
+without and with 100 uA drawn from OUT. Its ring comes from the damping bench,
+which steps 100 uA out of OUT at G = 2 with IN 0.6 V, and is given as the
+least ratio per cycle of the swings of N2 between successive peaks.
 
 A miss is either mended in the circuit, with the case then kept as a project
 row in the sign-off configuration, or listed in the pending list with its

@@ -15,6 +15,21 @@ class NetlistRules(unittest.TestCase):
         for path in files:
             self.assertEqual(problems(path), [], path.name)
 
+    def test_inner_bench_carries_the_joins_of_riba_amp(self):
+        # the inner bench wires the leaves itself, so it must load n1 and n2 as riba_amp does
+        def joins(path, ground):
+            found = {}
+            for line in path.read_text().splitlines():
+                words = line.split()
+                if len(words) == 4 and words[0].upper().startswith("CJ"):
+                    self.assertEqual(words[2], ground, line)
+                    found[words[1]] = words[3]
+            return found
+
+        amp = joins(ROOT / "circuits" / "riba_amp.spice", "VSS")
+        self.assertEqual(sorted(amp), ["N1", "N2"])
+        self.assertEqual(joins(ROOT / "bench" / "inner.sp", "0"), amp)
+
     def test_missing_junctions_are_found(self):
         found = problems(CASES / "netlist_missing_junctions.spice")
         self.assertEqual(len(found), 1)
