@@ -80,9 +80,10 @@ model-check: layout
 # run by hand after the final CI run, whose build/signoff the table reads and whose name RUN gives
 datasheet: layout
 	@test -n "$(RUN)" || { echo 'make datasheet needs RUN, for example RUN="CI of 1a2b3c4"' >&2; exit 1; }
+	@test -n "$(OFFSET_RUN)" || { echo 'make datasheet needs OFFSET_RUN, the run of make offset-sigma that build/offset_sigma holds' >&2; exit 1; }
 	signoff sim runs/datasheet.toml loop settle psrr_sweep noise -j $(JOBS) --corner tt --out build/datasheet
 	python3 scripts/datasheet.py --run "$(RUN)" --curves-run "make datasheet on $$(git describe --always --dirty)" \
-		$(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")
+		--offset-run "$(OFFSET_RUN)" $(if $(MODEL_RUN),--model-run "$(MODEL_RUN)")
 
 lock:
 	signoff lock

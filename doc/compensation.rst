@@ -25,18 +25,24 @@ Sizes
      - 9.9 pF
      - Cm2-Ra zero near 2.5 MHz, below every inner crossing
    * - Ra (XRA)
-     - 6.3 kOhm, res_high_po 1.41/26
-     - A_ac near 4.3, inner margin at 100 pF against outer margin at 500 pF
-   * - gmb (M6, 150/0.5 at 90 uA)
-     - 2.3 mS, about 10 gm1
+     - 3.3 kOhm, res_high_po 1.41/13
+     - the pole of NA and N2, which sets the inner margin at 100 pF
+   * - gma (M15, 5.4/0.25 at about 38 uA)
+     - twice the current of the 6.3 kOhm Ra
+     - A_ac near 4, as with the larger Ra
+   * - gmb (M6, 150/0.5 at 85 uA)
+     - 2.2 mS, about 10 gm1
      - cascode current, which the offset and supply budgets fix
    * - Output quiescent current (M14)
      - 90 uA at tt
      - width ratio of M14 to M9 (3.75)
    * - M11
-     - 9/0.5
-     - gm3 at the same current, outer margin at the top of the window against
-       the inner margin at 100 pF
+     - 8/0.5
+     - gm3 at the same current, outer margin at the top of the window with IN
+       at 0.2 V against the inner margin at 100 pF with 100 uA drawn
+   * - M9, M14, M15
+     - l = 0.25
+     - less gate capacitance on N1, which gives margin back to both loops
 
 The small-signal values at tt, each relation of the paper evaluated from them,
 and the measured poles and zeros of both loops at 100 and 500 pF are in the
@@ -89,14 +95,23 @@ load, from about 40 MHz at 100 pF to about 13 MHz at 500 pF at tt. At 500 pF
 the crossing must stay about three times above the outer crossing at the fast
 corners, and at 100 pF it lies just above the current buffer's corner gmb/Cm1
 (36 MHz), where the buffer stops buffering and the loop loses about 45 degrees.
-The inner-loop testbench (``bench/inner.sp``) cuts the Cm1 branch at the
-core's OUT port, so that it also runs on the extracted core. Its margin is a
-stretch row of 45 degrees that guides the design, and the large-signal rows
-gate: 400 mV steps and 100 uA load steps at 100, 220 and 500 pF, and 40 mV
-steps at every gain code and load, each with a 0.5 ns maximum step.
+Above the Cm2-Ra zero Cm2 ties NA and N2 together, so the margin left at
+100 pF is set by the pole of Ra with the capacitance of the two nodes, and
+the loop gain follows the current of M13. Ra at half its earlier value with
+twice the gma current raises that pole at the same A_ac.
 
-The margins reached are given in the README. The attempts to widen the window,
-and what each cost, are in the design failures (section Inner-loop margin).
+The inner-loop testbench (``bench/inner.sp``) cuts the Cm1 branch at the
+core's OUT port, so that it also runs on the extracted blocks. Its margin
+gates at 20 degrees at G = 1 with IN 0.4 V, at G = 2 with IN 0.6 V, and there
+with 100 uA drawn from OUT, at 100, 220 and 500 pF, and 45 degrees stays as a
+stretch row. The ring after a 100 uA load step is judged on N2 (damping
+bench), and the large-signal rows gate too: 400 mV steps at G = 1 and 2 and
+100 uA load steps at 100, 220 and 500 pF, and 40 mV steps at every gain code
+and load, each with a 0.5 ns maximum step.
+
+The margins reached are given in the README. The attempts, and what each
+cost, are in the design failures (sections Inner-loop margin and Inner loop
+at light load).
 
 Lead capacitor
 --------------

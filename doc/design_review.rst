@@ -8,7 +8,8 @@ covers it. Findings S1 and S2 came from a second reading of the plan and the
 specification. Findings V1 to V8 and W1 to W7 came from the review of the first
 cut and of the revised plan, which measured the first cut and tried each lever
 with ideal elements. Findings X1 to X3, X6, Y1 to Y3 and Y5 came from the
-review of the window over the specification's ranges. Rows named
+review of the window over the specification's ranges, and findings Z1 to Z4
+and Q1 to Q5 from the review of the inner loop at light load. Rows named
 ``spec:NAME`` are rows of ``signoff/riba.toml`` and its locked limits.
 
 .. list-table::
@@ -289,3 +290,80 @@ review of the window over the specification's ranges. Rows named
      - No first-stage device's area changed. The offset sigma reads 0.67 to
        0.81 mV over the five corners with the extracted core.
      - spec:offset_sigma
+   * - Z1
+     - The inner margin at 100 pF read 12.8 degrees at ss_cold and 11.4 at
+       ff with high passives, -10 C and 1.98 V, and a 100 uA load step rang
+       on N2 at about 45 MHz, inside the 1% band, where no row saw it.
+     - serious
+     - Ra at half (1.41/13) with M15 at twice its current keeps A_ac and
+       doubles the NA and N2 pole, and M9, M14 and M15 at l = 0.25 take gate
+       capacitance off N1. The inner margin reads 22.8 degrees or more at the
+       locked corners and 21.2 at the 1.98 V crossing, and the ring falls by
+       3.0 or more per cycle (signoff run of 91079a3). The 25-degree design
+       target is missed and pending.
+     - spec:inner_margin_g1, inner_margin_g2, inner_margin_drawn,
+       inner_margin_high_supply, ring_damping, ring_damping_high_supply
+   * - Z2
+     - The window's fix (M11 from 3.5 to 9 um) cut the inner margin from 20
+       to 12.8 degrees, and only a stretch row counted it.
+     - serious
+     - The inner margin gates at 20 degrees, so every outer-loop lever now
+       pays for its cost there. M11 is 8 um, traded against the outer margin
+       with IN at 0.2 V (design failures, section Inner loop at light load).
+     - spec:inner_margin_g1 and the rows above
+   * - Z3
+     - More gmb or a damping network does not help at 100 pF.
+     - serious
+     - Neither was used. The levers taken are the capacitance off N1, NA and
+       N2 and a lower Ra with gma raised.
+     - design failures, section Inner loop at light load
+   * - Z4
+     - The offset sigma of CI is one draw of 30 samples, and another seed set
+       read 32% higher at the same corner.
+     - minor
+     - ``make offset-sigma`` runs 200 samples at the worst corner with the
+       drawn blocks extracted, and the datasheet gives that sigma beside
+       CI's.
+     - make offset-sigma, datasheet
+   * - Q1
+     - The inner bench ran only at G = 1 and IN 0.4 V, although the loop gain
+       follows M13's current. At G = 2 and IN 0.6 V with 100 uA drawn the
+       landed design kept 2.5 degrees at ss_cold.
+     - serious
+     - The inner rows run at G = 1 with IN 0.4 V, at G = 2 with IN 0.6 V, and
+       at G = 2 with IN 0.6 V and 100 uA drawn from OUT, at 100, 220 and
+       500 pF.
+     - spec:inner_margin_g1, inner_margin_g2, inner_margin_drawn
+   * - Q2
+     - Cm2's bottom plate puts about 90 fF on NA that routing cannot remove,
+       and short nets alone reach only 18 to 20 degrees.
+     - serious
+     - The named levers were measured together and taken (Z1). The gma
+       current comes from the bias: the VBN reference is 10 uA in place of
+       20, the VBPC branch 5 uA in place of 10, and the fold sinks 100 uA in
+       place of 105. The supply current at tt reads 479 uA.
+     - spec:supply_current
+   * - Q3
+     - A ring that must fall 10 times within a fixed window asks for a
+       damping near 0.05, and its meaning drifts with the ring's frequency.
+     - minor
+     - The ring is measured on N2 as the least ratio per cycle of its swings
+       between successive peaks after a 100 uA sourcing step, 2.6 or more.
+       The swing between peaks is used in place of the peak about the final
+       level, because N2 settles to its final level over about 100 ns under
+       the ring, which hid every peak after the first.
+     - spec:ring_damping, ring_damping_high_supply; tests of the measurement
+   * - Q4
+     - The worst inner crossing (high passives, -10 C, 1.98 V) was in no
+       locked corner and no CI configuration.
+     - serious
+     - Project rows run the inner bench and the ring at
+       ff_rchigh_m10_1v62 with the supply at 1.98 V.
+     - spec:inner_margin_high_supply, ring_damping_high_supply; make
+       crossings
+   * - Q5
+     - The joins of N1 and N2 between the leaves entered no run.
+     - serious
+     - ``riba_amp`` carries 10 fF on N1 and 8 fF on N2 from the floorplan in
+       the layout notes, and the inner bench carries the same.
+     - every row of signoff/riba.toml; a test of the two netlists

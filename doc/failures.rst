@@ -154,6 +154,8 @@ keeps 12.8 degrees at ss_cold and 100 pF (signoff run of 4f7fb12). In a rerun
 of that run's load-step deck with N1, N2 and NG saved, a 100 uA step rings on
 N2 at about 47 MHz and decays by a factor of about 1.5 every 50 ns, and every
 step and load-step row is met.
+The section Inner loop at light load records how the inner margin was then
+raised to 20 degrees or more.
 
 Inner loop at light load
 ------------------------

@@ -22,11 +22,19 @@ SIGNOFF = ROOT / "build" / "signoff"
 CURVES = ROOT / "build" / "datasheet"
 MODEL_SWEEP = ROOT / "doc" / "model_sweep.png"
 SWEEP_HEADER = ["Corner", "Step", "Model (us)", "Transistors (us)"]
-LAYOUT_PICTURE = ROOT / "layout" / "riba_core.png"
+# the drawn blocks, each with its picture and what it holds
+LAYOUTS = {
+    "riba_core": "the core: the first stage with Cm1, the gma path and Cm2",
+    "riba_stage2": "the second stage",
+    "riba_output": "the output stage",
+}
+OFFSET_LONG = ROOT / "build" / "offset_sigma"
 
 CONFIGURATIONS = {
     "riba": ROOT / "signoff" / "riba.toml",
     "riba_core": ROOT / "signoff" / "riba_core.toml",
+    "riba_stage2": ROOT / "signoff" / "riba_stage2.toml",
+    "riba_output": ROOT / "signoff" / "riba_output.toml",
     "datasheet": ROOT / "runs" / "datasheet.toml",
 }
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -49,9 +57,10 @@ MODEL_OMITS = [
     "the bias start-up after a supply ramp or EN",
     "the output stage's current limits and the headroom near the rails",
 ]
-SOURCE_EXPLAINED = ("Extracted core means the drawn core with its extracted capacitance, run together with the "
-                    "bias, the second stage, the output stage, the divider and the decoder as schematics, "
-                    "because those blocks are not drawn.")
+SOURCE_EXPLAINED = ("Extracted means the drawn core, second stage and output stage with their extracted "
+                    "capacitance, run together with the bias, the divider and the decoder as schematics, because "
+                    "those blocks are not drawn yet. Extracted core means the core alone is drawn, as in the "
+                    "core's own configuration.")
 GAINS = {"0": "1", "1": "1.25", "2": "1.5", "3": "2"}
 STEP = 0.4
 BAND = 0.01
@@ -122,10 +131,10 @@ def drawn_cells(configuration):
 
 
 def source_wording(netlist, drawn):
-    # the netlist column reads schematic whenever any block is a schematic, and only the core is drawn; the core's
-    # own configuration, whose one cell is drawn, reads layout
-    if netlist in ("extracted", "layout") or (netlist == "schematic" and "riba_core" in drawn):
-        return "extracted core"
+    # the netlist column reads schematic whenever any block is a schematic; a block's own configuration, whose
+    # one cell is drawn, reads layout
+    if netlist in ("extracted", "layout") or (netlist == "schematic" and drawn):
+        return "extracted core" if list(drawn) == ["riba_core"] else "extracted"
     if netlist == "schematic":
         return "schematic"
     raise DatasheetError(f"netlist {netlist!r} is neither schematic nor extracted")
@@ -183,6 +192,14 @@ GROUPS = [
                "riba", "phase_margin_codes", "deg", typical="lowest"),
         Figure("PSRR, input referred", "100 kHz, every gain code, typ the lowest", "riba", "psrr", "dB",
                typical="lowest"),
+        Figure("Inner-loop phase margin", "G = 1, IN 0.4 V, 100, 220 and 500 pF, typ the lowest",
+               "riba", "inner_margin_g1", "deg", typical="lowest"),
+        Figure("Inner-loop phase margin", "G = 2, IN 0.6 V, 100, 220 and 500 pF, typ the lowest",
+               "riba", "inner_margin_g2", "deg", typical="lowest"),
+        Figure("Inner-loop phase margin", "G = 2, IN 0.6 V, 100 uA drawn from OUT, 100, 220 and 500 pF, "
+               "typ the lowest", "riba", "inner_margin_drawn", "deg", typical="lowest"),
+        Figure("Ring on N2, decay per cycle", "after a 100 uA sourcing step, G = 2, IN 0.6 V, 100 pF",
+               "riba", "ring_damping", "per cycle", where={"cload": "100p"}),
     ]),
     ("Transient", [
         Figure("1% settling time, 400 mV output step", "G = 2, 500 pF, rising and falling, typ the slower",
@@ -190,6 +207,9 @@ GROUPS = [
         *[Figure("1% settling time, 400 mV output step", f"G = 2, {load[:-1]} pF, rising and falling, typ the slower",
                  "riba", "settling_light", "us", where={"cload": load}, typical="highest")
           for load in ("100p", "220p")],
+        *[Figure("1% settling time, 400 mV output step", f"G = 1, IN 0.2 to 0.6 V, {load[:-1]} pF, rising and falling, "
+                 "typ the slower", "riba", "settling_g1", "us", where={"cload": load}, typical="highest")
+          for load in ("100p", "500p")],
         Figure("Ringing of a 40 mV input step, 5% band", "every gain code, 100, 220 and 500 pF, typ the longest",
                "riba", "ringing", "us", typical="highest"),
         Figure("Recovery from a 100 uA load step to 1% of 0.8 V",
@@ -545,7 +565,7 @@ def image(path, output, caption):
     return [f".. figure:: {relative}", "", f"   {caption}", ""]
 
 
-def write_document(output, lines, corners, names, model, model_sweep, sweep, offsets, low_supply):
+def write_document(output, lines, corners, names, model, model_sweep, sweep, offsets, low_supply, offset_long, areas):
     corner_rows = []
     for corner in corners:
         entry = corners[corner]
@@ -569,7 +589,7 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
              "are switched into the feedback path."),
         "",
         wrap("With EN high, OUT follows G times IN. The second stage is held low from the start of a supply "
-             "ramp, or from EN rising, until about half a microsecond after the bias has risen, so OUT comes "
+             "ramp, or from EN rising, until about a microsecond after the bias has risen, so OUT comes "
              "up without a spike on the shared line. With EN low, the bias is off and OUT is left on the "
              "divider, which pulls it to VSS."),
         "",
@@ -615,6 +635,7 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
         list_table(["Run", "Configuration", "Name"], [
             ["riba", "signoff/riba.toml", names["riba"]],
             ["riba_core", "signoff/riba_core.toml", names["riba"]],
+            ["offset", "make offset-sigma, 200 samples at ss_cold", names["offset"]],
             ["datasheet", "runs/datasheet.toml", names["datasheet"]],
             ["model", "the model testbench of signoff/riba.toml", names["model"]],
         ]),
@@ -625,6 +646,11 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
         text += heading(title, "~")
         text += [list_table(columns, [table_row(line) for line in group], widths=[18, 24, 6, 6, 6, 6, 10, 10, 8, 6]),
                  ""]
+        if title == "Accuracy":
+            sigma, count, corner = offset_long
+            text += [wrap(f"A sigma taken from 30 samples scatters by about 13%. At {corner}, where the 30 samples "
+                          f"of the riba run read highest, {count} samples of the offset testbench with the drawn "
+                          f"blocks extracted give a sigma of {sigma:.3f} mV (offset run)."), ""]
         if title == "Loop":
             value, limit = low_supply
             text += [wrap(f"Outside the five corners, at ff with 110 C and 1.62 V, the phase margin at G = 1 and "
@@ -645,10 +671,14 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
     text += image(output.parent / "datasheet_noise.png", output,
                   "Input-referred noise density at G = 1, tt. The 1 kOhm source resistor adds 4 nV/√Hz.")
 
-    text += heading("Core layout")
-    text += [wrap("The core (the first stage with Cm1, the gma path and Cm2) is drawn and extracted. The bias, "
-                  "second stage, output stage, divider and decoder are schematics."), ""]
-    text += image(LAYOUT_PICTURE, output, "The drawn core.")
+    text += heading("Layout")
+    text += [wrap("The core, the second stage and the output stage are drawn and extracted. The bias, the "
+                  "divider and the decoder are schematics, and the joins of N1 and N2 between the drawn blocks "
+                  "are estimated from the floorplan until the top cell is drawn."), ""]
+    text += [list_table(["Block", "Contents", "Area (um2)"],
+                        [[cell, contents, f"{areas[cell]:,.0f}"] for cell, contents in LAYOUTS.items()]), ""]
+    for cell, contents in LAYOUTS.items():
+        text += image(ROOT / "layout" / f"{cell}.png", output, f"{cell}, {contents}.")
 
     text += heading("Model")
     shows, omits = MODEL_SHOWS, MODEL_OMITS
@@ -695,9 +725,21 @@ def read_limits(path):
     return corners, samples
 
 
+def read_offset_long(path):
+    """Sigma, sample count and corner of the one offset_sigma figure of the long offset run."""
+    found = [value for value in read_values(path) if value.row == "offset_sigma"]
+    if len(found) != 1 or not found[0].statistic:
+        raise DatasheetError(f"{path}: {len(found)} offset_sigma figures, not one with its statistic")
+    statistic = STATISTIC.fullmatch(found[0].statistic)
+    if statistic is None or statistic["kind"] != "sigma":
+        raise DatasheetError(f"{path}: offset_sigma is {found[0].statistic}, not a sigma")
+    return found[0].value, int(statistic["samples"]), found[0].corner
+
+
 def build(arguments):
     corners, samples = read_limits(LIMITS)
-    names = {"riba": arguments.run, "datasheet": arguments.curves_run, "model": arguments.model_run or arguments.run}
+    names = {"riba": arguments.run, "datasheet": arguments.curves_run, "model": arguments.model_run or arguments.run,
+             "offset": arguments.offset_run}
     folders = {"riba": arguments.signoff / "riba", "riba_core": arguments.signoff / "riba_core",
                "datasheet": arguments.curves}
     values = {run: read_values(folder / "spec" / "values.csv") for run, folder in folders.items()}
@@ -715,8 +757,17 @@ def build(arguments):
     lines.append(("Model", model_lines(model, list(corners))))
     if not arguments.model_sweep.is_file():
         raise DatasheetError(f"{arguments.model_sweep}: missing, make model-sweep writes it")
-    if not LAYOUT_PICTURE.is_file():
-        raise DatasheetError(f"{LAYOUT_PICTURE}: missing, make picture writes it")
+    areas = {}
+    for cell in LAYOUTS:
+        picture = ROOT / "layout" / f"{cell}.png"
+        if not picture.is_file():
+            raise DatasheetError(f"{picture}: missing, make picture writes it")
+        report = arguments.signoff / cell / "report.json"
+        figures = json.loads(report.read_text()).get("figures", {})
+        if f"{cell}.area_um2" not in figures:
+            raise DatasheetError(f"{report}: no {cell}.area_um2")
+        areas[cell] = figures[f"{cell}.area_um2"]
+    offset_long = read_offset_long(arguments.offset_long / "spec" / "values.csv")
 
     offsets = read_offsets(folders["riba"] / "spec" / "offset", samples)
     sigma = [value.value for value in values["riba"] if value.row == "offset_sigma" and value.corner == "tt"]
@@ -753,7 +804,7 @@ def build(arguments):
     plot_noise(pyplot, curves, marks, output.parent / "datasheet_noise.png")
     sweep = read_sweep(arguments.model_sweep.with_suffix(".rst"))
     write_document(output, lines, corners, names, model, arguments.model_sweep, sweep, offsets,
-                   (low_supply[0], limit))
+                   (low_supply[0], limit), offset_long, areas)
     return lines
 
 
@@ -763,6 +814,8 @@ def main():
     parser.add_argument("--run", required=True, help='name of the CI run, for example "CI of 1a2b3c4"')
     parser.add_argument("--curves-run", required=True, help="name of the run of runs/datasheet.toml")
     parser.add_argument("--model-run", help="name of the run that wrote the model figures (default: --run)")
+    parser.add_argument("--offset-run", required=True, help="name of the make offset-sigma run")
+    parser.add_argument("--offset-long", type=Path, default=OFFSET_LONG, help="the output of make offset-sigma")
     parser.add_argument("--signoff", type=Path, default=SIGNOFF, help="the CI run's build/signoff")
     parser.add_argument("--curves", type=Path, default=CURVES, help="the output of runs/datasheet.toml")
     parser.add_argument("--model", type=Path, help="the model bench's runs, a folder a corner (default: the riba run's)")

@@ -100,6 +100,9 @@ class Table(unittest.TestCase):
         self.assertEqual(datasheet.source_wording("extracted", ["riba_core"]), "extracted core")
         self.assertEqual(datasheet.source_wording("schematic", []), "schematic")
         self.assertEqual(datasheet.source_wording("layout", ["riba_core"]), "extracted core")
+        self.assertEqual(datasheet.source_wording("schematic", ["riba_core", "riba_stage2", "riba_output"]),
+                         "extracted")
+        self.assertEqual(datasheet.source_wording("layout", ["riba_output"]), "extracted")
         with self.assertRaises(DatasheetError):
             datasheet.source_wording("spectre", ["riba_core"])
         line = datasheet.characterize(self.values, Figure("Settling", "", "riba", "settling", "us",
@@ -107,9 +110,11 @@ class Table(unittest.TestCase):
         self.assertEqual(line.source, "schematic")
 
     def test_configurations_draw_the_core(self):
-        self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"), ["riba_core"])
+        drawn = ["riba_core", "riba_stage2", "riba_output"]
+        self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"), drawn)
         self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba_core.toml"), ["riba_core"])
-        self.assertEqual(datasheet.drawn_cells(ROOT / "runs" / "datasheet.toml"), ["riba_core"])
+        self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba_stage2.toml"), ["riba_stage2"])
+        self.assertEqual(datasheet.drawn_cells(ROOT / "runs" / "datasheet.toml"), drawn)
         self.assertEqual(datasheet.drawn_cells(ROOT / "runs" / "pole_zero.toml"), [])
 
     def test_missing_corner_fails(self):
@@ -144,7 +149,7 @@ class Table(unittest.TestCase):
             spec = Path(folder, "riba", "spec")
             spec.mkdir(parents=True)
             spec.joinpath("values.csv").write_text(VALUES.read_text().replace("0.78", "0.78x"))
-            done = subprocess.run([sys.executable, str(SCRIPT), "--run", "CI of abc1234", "--curves-run", "test",
+            done = subprocess.run([sys.executable, str(SCRIPT), "--run", "CI of abc1234", "--curves-run", "test", "--offset-run", "test",
                                    "--signoff", folder, "--output", str(Path(folder, "datasheet.rst"))],
                                   capture_output=True, text=True, timeout=60)
             self.assertFalse(Path(folder, "datasheet.rst").exists())
