@@ -23,7 +23,7 @@ XMN2 VBNC VBNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd
 * vbpc, a dense lvt diode leaves about 0.5 V across xm7
 XMN3 VBPC VBN VSS VSS sky130_fd_pr__nfet_01v8 w=13.5 l=8 nf=1 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ 5 uA
 XMP5 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA per square
-XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=88 $ twice the squares at half the current; splits the headroom between xm7 (cold, low r) and xm8a (hot, high r)
+XR2 PX VBPC VSS sky130_fd_pr__res_high_po w=0.35 l=83.5 $ about twice the squares at half the current; splits the headroom between xm7 (cold, low r) and xm8a (hot, high r)
 
 * start-up, off once vbn rises
 XMS1 SX ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

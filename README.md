@@ -7,16 +7,17 @@ It runs from 1.62 to 1.98 V on 1.8 V devices, from -10 to 110 C junction. The
 amplifier has three stages with dual-active-capacitance reversed nested Miller
 compensation (DACRNM paper, Section II). The circuits are hand-written SPICE,
 one block a file, simulated in ngspice on the kit's models. The core (the first
-stage with Cm1, the gma path and Cm2) is drawn by a Magic script, checked by
-DRC and LVS, and simulated after capacitance extraction.
+stage with Cm1, the gma path and Cm2), the second stage and the output stage
+are each drawn by a Magic script, checked by DRC and LVS, and simulated after
+capacitance extraction. The bias, divider and decoder are not drawn yet.
 
 Ra on the gma path is a res_high_po resistor. HOLD keeps the second stage low
-from the start of a supply ramp or of EN until about half a microsecond after
+from the start of a supply ramp or of EN until about a microsecond after
 the bias has risen, so that OUT comes up without a spike on the shared line.
 
 ```
             +------------------------------ riba_amp -------------------------------+
- IN --1k--> | INP  riba_core (drawn)      N1   riba_stage2   N2      riba_output    |--+--> OUT
+ IN --1k--> | INP  riba_core*             N1   riba_stage2*  N2      riba_output*   |--+--> OUT
             | INN  PMOS folded cascode ----+---> M9 CS  ------+----> M11 M12 M13    |  |   100-500 pF
             |      gmb = cascode M6        |   gma M15, Ra -- Cm2 (NA to N2)        |  |   || 20 kOhm
             |      Cm1 from OUT to NB      +--------------------------> M14 ff      |  |
@@ -25,6 +26,8 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
    FB <-- riba_divider: 30 res_high_po units, switches at taps 30/24/20/15, 4 pF lead <--+
    G1 G0 EN --> riba_decode --> S0..S3, ENB
 ```
+
+The blocks marked * are drawn, and the bias, divider and decoder are schematics.
 
 ## Pins
 
@@ -85,19 +88,29 @@ the ranges): a unity-gain frequency of 2.6 MHz at the bottom of the window
 (2.57), 52 degrees at its top with IN at 0.2 V (50.3), and a systematic offset
 of 0.5 mV (-0.78 mV at ff with high passives, 110 C and 1.98 V).
 
-## Core layout
+## Layout
 
-`layout/riba_core.tcl` draws the core from the kit's device generators: the
-input pair as a common-centroid array with a dummy at each end of every row,
-the fold sinks and the load mirror as common-centroid pairs of rows, the
-cascodes interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra
-above the wells, and guard rings on every well and on the substrate. Every
-port is labelled on metal 3 at the top of its trunk. The cell is 92,333 um2.
-`signoff/riba_core.toml` checks it (DRC, LVS, capacitance extraction) and holds
-the phase margin with the extracted core in the whole loop, and
-`signoff/riba.toml` runs every testbench with the extracted core.
+`layout/riba_core.tcl`, `layout/riba_stage2.tcl` and `layout/riba_output.tcl`
+draw the three blocks from the kit's device generators, with the procedures
+that they share in `layout/common.tcl`. The core holds the input pair as a
+common-centroid array with a dummy at each end of every row, the fold sinks
+and the load mirror as common-centroid pairs of rows, the cascodes
+interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra below the
+sinks, and guard rings on every well and on the substrate. The output stage
+draws M12 and M13 from one unit finger, interdigitated between two dummies,
+and M9, M14 and M15 share one finger length and orientation. Every port is
+labelled on metal 3 at the top of its trunk. Each block has a configuration of
+its own (`signoff/riba_core.toml`, `signoff/riba_stage2.toml`,
+`signoff/riba_output.toml`) with DRC, LVS, capacitance extraction and its
+locked row with that block extracted, and `signoff/riba.toml` runs every
+testbench with the three blocks extracted. The layout notes (`doc/layout.rst`)
+give the areas, the matching, what the sensitive nets carry after extraction
+and the floorplan from which `riba_amp` takes its estimates of the joins of N1
+and N2.
 
 ![Core layout](layout/riba_core.png)
+![Second stage layout](layout/riba_stage2.png)
+![Output stage layout](layout/riba_output.png)
 
 ## Model
 
@@ -182,11 +195,12 @@ Runs outside CI, each of which writes a page under `doc/`:
 
 | Target | Page | What it runs |
 | --- | --- | --- |
-| `make crossings` | Crossings | loop, offset, function and start-up over the 24 crossings of the ranges |
+| `make crossings` | Crossings | loop, offset, function, start-up, inner loop and ring over the 24 crossings of the ranges |
+| `make offset-sigma` | none, printed and read by `make datasheet` | 200 offset samples at ss_cold with the drawn blocks extracted |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
 | `make model-values`, then `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot, beside the transistor settle testbench at 100 and 500 pF |
-| `make datasheet RUN="CI of ..."` | Datasheet | loop, step, supply rejection and noise curves at tt, with the CI run's figures and the model's |
+| `make datasheet RUN="CI of ..." OFFSET_RUN="..."` | Datasheet | loop, step, supply rejection and noise curves at tt, with the CI run's figures and the model's |
 
 ## Layout of the tree
 
