@@ -320,8 +320,18 @@ matching, left M5 250 mV in triode at ss with low passives and 110 C. M14 at
 OUT 0.2 V and XMN3 at ss, low passives, 110 C and 1.62 V stayed under 50 mV
 until the weak-inversion bias (section Window over the ranges), which brought
 XMN3 to 122 mV in design-time runs. In the operating-points run of 4f7fb12
-every device keeps 50 mV or more, the least being M8A with 53 mV at ff, high
+every device kept 50 mV or more, the least being M8A with 53 mV at ff, high
 passives, 110 C and 1.98 V.
+
+The inner loop's fix (section Inner loop at light load) cut the fold sinks to
+100 uA and the VBPC branch to 5 uA with XR2 at 0.35/88. The lower mirror
+current moves NM up and PA down, and the operating-points run on 91079a3 read
+M8A at 32 mV at the same crossing with IN at 0.2 V (8 of 96 runs under
+50 mV), and M7A and M7B at 69 to 70 mV. The VBPC drop sets the split between
+the two, and it moves them fast: XR2 at 82 um gave M8A 61 mV and M7B 49 mV,
+and at 78 um 81 and 35 mV (design-time runs at the four crossings where they
+are least). XR2 is now 0.35/83.5, and the operating-points run of 02c3bd3
+reads 54 mV for M8A, M7A and M7B, the least of every device.
 
 Overshoot after a supply ramp and after EN rises
 ------------------------------------------------

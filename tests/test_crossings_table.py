@@ -43,26 +43,25 @@ class CrossingsTable(unittest.TestCase):
         self.assertIn("Ring peak ratio, G = 2, 100 pF: worst 1.14 per cycle at ss_rchigh_m10_1v62, missed", done.stdout)
         self.assertIn("Ring peak ratio, G = 2, 100 pF (per cycle)", text)
 
-    def test_missing_figure_fails(self):
+    def without(self, prefix):
+        """The table of the case file less the lines that start with prefix."""
         with tempfile.TemporaryDirectory() as folder:
             values = Path(folder, "values.csv")
             lines = (CASES / "crossings_values.csv").read_text().splitlines(keepends=True)
-            values.write_text("".join(line for line in lines if not line.startswith("dc_gain,ss_rchigh")))
-            done, text = run_table(values)
+            values.write_text("".join(line for line in lines if not line.startswith(prefix)))
+            return run_table(values)
+
+    def test_missing_figure_fails(self):
+        done, text = self.without("dc_gain,ss_rchigh")
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("DC gain (dB) at ss_rchigh_m10_1v62", done.stderr)
         self.assertEqual(cells(text, "ss_rchigh_m10_1v62")[5], "**no value**")
 
     def test_missing_ring_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            values = Path(folder, "values.csv")
-            lines = (CASES / "crossings_values.csv").read_text().splitlines(keepends=True)
-            values.write_text("".join(line for line in lines if not line.startswith("ring_damping,ff_rclow")))
-            done, text = run_table(values)
+        done, text = self.without("ring_damping,ff_rclow")
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("Ring peak ratio, G = 2, 100 pF (per cycle) at ff_rclow_110_1v62", done.stderr)
         self.assertEqual(cells(text, "ff_rclow_110_1v62")[13], "**no value**")
-
 
 if __name__ == "__main__":
     unittest.main()

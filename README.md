@@ -185,8 +185,8 @@ The tests of the project's own measurements:
 
     make test
 
-`make layout` writes the core's GDS into `build/layout/` and `make picture`
-its PNG. `make signoff` runs `signoff run` on every configuration in
+`make layout` writes the GDS of every drawn block into `build/layout/` and
+`make picture` their PNGs. `make signoff` runs `signoff run` on every configuration in
 `signoff/`, and `make sim BENCH=loop CORNER=ss_cold` runs one testbench at one
 corner while designing. CI runs `.ci/run`, which installs what is missing,
 then runs `make test` and `make signoff`.
