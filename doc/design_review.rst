@@ -297,10 +297,11 @@ and Q1 to Q5 from the review of the inner loop at light load. Rows named
      - serious
      - Ra at half (1.41/13) with M15 at twice its current keeps A_ac and
        doubles the NA and N2 pole, and M9, M14 and M15 at l = 0.25 take gate
-       capacitance off N1. The inner margin reads 22.8 degrees or more at the
+       capacitance off N1. The inner margin reads 22.9 degrees or more at the
        locked corners and 21.2 at the 1.98 V crossing, and the ring falls by
-       3.0 or more per cycle (signoff run of 91079a3). The 25-degree design
-       target is missed and pending.
+       3.0 or more per cycle (signoff run of 02c3bd3), with 20.5 degrees at
+       the worst of the 24 crossings. The 25-degree design target is missed
+       and pending.
      - spec:inner_margin_g1, inner_margin_g2, inner_margin_drawn,
        inner_margin_high_supply, ring_damping, ring_damping_high_supply
    * - Z2

@@ -302,10 +302,14 @@ delay) brings both to 8.9%, and the start-up time at ss_cold to 4.0 us. The
 VBN reference at 20 uA read 8.1% but needs the 10 uA that the gma path takes.
 
 The trade chosen is the specification's 50 degrees with IN at 0.2 V over the
-inner loop's design target of 25 degrees. The design keeps 20 degrees or more
-of inner margin at every locked corner and crossing (signoff run and crossings
-run, see the README), and the ring after a 100 uA step falls by 4.5 or more
-per cycle.
+inner loop's design target of 25 degrees. In the signoff run of 02c3bd3 the
+inner margin reads 22.9 degrees or more at the locked corners and 21.2 at
+ff_rchigh_m10_1v62 with 1.98 V, the outer margin 53.7 degrees at the top with
+IN at 0.4 V and 50.6 with IN at 0.2 V, and the ring on N2 falls by 4.3 or more
+per cycle at the locked corners and 3.0 at the 1.98 V crossing. Over the 24
+crossings (crossings run of 02c3bd3) the inner margin at G = 2, IN 0.6 V and
+100 uA drawn is least at ss with high passives, -10 C and 1.98 V, 20.5
+degrees.
 
 Headroom at the crossings
 -------------------------
@@ -720,5 +724,8 @@ function error there is 0.435% against 0.5%. One more attempt was made on the
 widened window: fold sinks at 600/8 with XMN1 at 108/8, for the same current
 at half the density. The offset grew to -2.34 mV at ``ff_rchigh_110_1v98``,
 and the unity-gain frequency at ss_rclow_110_1v62 fell from 4.57 to 3.40 MHz,
-so it was not taken and its cause was not pursued. The miss is listed as
-pending.
+so it was not taken and its cause was not pursued. The fold sinks at 100 uA
+of the inner loop's fix (section Inner loop at light load) took the worst to
+-0.58 mV at ``ff_rchigh_110_1v98``, the one crossing left beyond 0.5 mV, with
+a function error of 0.330% there (crossings run of 02c3bd3). The miss is
+listed as pending.
