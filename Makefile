@@ -15,8 +15,8 @@ sim: layout
 test:
 	python3 -m unittest discover -s tests -v
 
-# every drawn block, one magic script each; layout/common.tcl holds their shared procedures
-DRAWN := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
+# every drawn block, one magic script each; layout/include/common.tcl holds their shared procedures
+DRAWN := $(sort $(basename $(notdir $(wildcard layout/*.tcl))))
 
 # magic exits 0 after a script error, so a gds is only there when its script ran to its end
 layout:

@@ -7,7 +7,7 @@ rows, ties every well and the substrate inside the cell with a tap ring, runs
 the nets on metal-2 buses and metal-3 trunks, and labels every port on metal 3
 at the top of its trunk. The procedures that the three scripts share (a row of
 one-finger devices, common-centroid and interdigitated orders, tap rings,
-trunks) are in ``layout/common.tcl``. ``make layout`` writes the GDS files into
+trunks) are in ``layout/include/common.tcl``. ``make layout`` writes the GDS files into
 ``build/layout/`` and ``make picture`` the pictures beside the scripts.
 
 .. list-table::

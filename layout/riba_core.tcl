@@ -16,7 +16,7 @@ set cm2 {28.6 6}
 
 set ports {VDD VSS INP INN OUT N1 N2 VBP VBPC VBNC VBN}
 set nets [concat $ports {TAIL FA NB NM PA PB NA}]
-source layout/common.tcl
+source layout/include/common.tcl
 start riba_core
 
 region substrate VSS [concat \

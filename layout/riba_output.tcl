@@ -9,7 +9,7 @@ set disable_n1 {0.42 0.15 1}
 set ports {VDD VSS N1 N2 OUT EN ENB}
 # trunks from left to right, ng and n2 nearest the rows
 set nets {NG N2 VDD OUT VSS N1 EN ENB}
-source layout/common.tcl
+source layout/include/common.tcl
 start riba_output
 
 # the kit states no current limit for its metals, so these widths carry the 2 mA of

@@ -5,7 +5,7 @@ set xmh {4 0.5 1}
 set xmd {0.42 0.15 1}
 
 set ports {VDD VSS N1 N2 VBP ENB HOLD}
-source layout/common.tcl
+source layout/include/common.tcl
 start riba_stage2
 
 # pmos below nmos, so that the n2 trunk spans only the pmos row

@@ -92,7 +92,7 @@ of 0.5 mV (-0.78 mV at ff with high passives, 110 C and 1.98 V).
 
 `layout/riba_core.tcl`, `layout/riba_stage2.tcl` and `layout/riba_output.tcl`
 draw the three blocks from the kit's device generators, with the procedures
-that they share in `layout/common.tcl`. The core holds the input pair as a
+that they share in `layout/include/common.tcl`. The core holds the input pair as a
 common-centroid array with a dummy at each end of every row, the fold sinks
 and the load mirror as common-centroid pairs of rows, the cascodes
 interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra below the
