@@ -54,39 +54,48 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `signoff run` of commit 4f7fb12 (all three configurations) on
-2026-12-25. `.ci/run` on a clean clone of 2fb437b with an empty HOME gave the
-same figures in all three configurations' tables of values, ended in SIGNOFF
-PASS for each, caught the three planted faults of `signoff/riba.toml` and the
-one of the core, and took 9.0 minutes on 8 cores (62.7 minutes of user CPU
-time). Every testbench runs the extracted core (capacitance only) with the
-other blocks as schematics.
+corners, from `.ci/run` on a clean clone of commit f56cea3 with an empty HOME
+on 2026-12-25. It ended in SIGNOFF PASS for all five configurations in
+`signoff/`, caught the three planted faults of `signoff/riba.toml` and the one
+of the core, passed its 82 tests and took 8.9 minutes on 8 cores (61.2 minutes
+of user CPU time). Every testbench runs the extracted core, second stage and
+output stage (capacitance only) with the bias, divider and decoder as
+schematics.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| Input offset sigma, 30 samples | 1.5 mV max | 0.813 mV | ss_cold | met |
+| Input offset sigma, 30 samples | 1.5 mV max | 0.960 mV | ss_cold | met |
 | Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.146% | ff_hot, G = 2 | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 117 dB | ff_hot | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.57 MHz | ff_rchigh_m10_1v62 | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 52.4 deg | ss_rclow_110_1v62, 500 pF | met |
+| Open-loop DC gain, 20 kOhm | 85 dB min | 108 dB | ss_rclow_110_1v62 | met |
+| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.59 MHz | ff_rchigh_m10_1v62 | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.7 deg | ss_rclow_110_1v62, 500 pF | met |
 | 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.77 us | ff_rchigh_m10_1v62 | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 481 uA | tt | met |
-| PSRR at 100 kHz (stretch) | 40 dB min | 52.2 dB | ss_rclow_110_1v62 | met |
-| Model unity-gain frequency against the transistors | within 15% | -6.5% | ss_rclow_110_1v62 | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 479 uA | tt | met |
+| PSRR at 100 kHz (stretch) | 40 dB min | 51.2 dB | ss_rclow_110_1v62 | met |
+| Model unity-gain frequency against the transistors | within 15% | -8.5% | ss_rclow_110_1v62 | met |
 
-At the crossings of `signoff/riba_crossings.toml` the same run reads 2.73 MHz
-at least, 53.5 degrees at least and a function error of 0.435% at most, all
-met. Every row of the project is met but the inner-loop margin, a stretch
-row (12.8 degrees at ss_cold and 100 pF against 45). The large-step, load-step
-and ringing rows, each simulated with a 0.5 ns maximum step, gate and are met
-at every corner and load. Over the 24 crossings of the ranges (`make
-crossings` on commit 5a97c6b, see Crossings) every row is met, and every
-device keeps 50 mV above its saturation voltage (`make operating-points`).
-Three design targets that keep margin against the limits are missed and
-pending, with the trade recorded in the design failures (section Window over
-the ranges): a unity-gain frequency of 2.6 MHz at the bottom of the window
-(2.57), 52 degrees at its top with IN at 0.2 V (50.3), and a systematic offset
-of 0.5 mV (-0.78 mV at ff with high passives, 110 C and 1.98 V).
+The inner Miller loop keeps 22.9 degrees or more at the five corners, at
+G = 1 and 2 and with 100 uA drawn from OUT, and 21.2 degrees at
+ff_rchigh_m10_1v62 with 1.98 V, against the project's 20. After a 100 uA
+load step at 100 pF the ring on N2 falls by 4.3 or more per cycle at the five
+corners and 3.0 at that crossing, against 2.6. The 400 mV steps at G = 1 and
+2, the load steps and the small steps, each simulated with a 0.5 ns maximum
+step, settle at every corner and load. At the crossings of
+`signoff/riba_crossings.toml` the same run reads 2.73 MHz at least, 55.6
+degrees at least and a function error of 0.330% at most. Over the 24
+crossings of the ranges (`make crossings` on the circuits of commit 02c3bd3,
+see Crossings) every row is met, with 53.7 degrees and 2.59 MHz at the ends of
+the window and an inner margin of 20.5 degrees at worst, and every device
+keeps 50 mV above its saturation voltage (`make operating-points` on 02c3bd3,
+54 mV at worst). At ss_cold, 200 offset samples (`make offset-sigma` on
+02c3bd3) give a sigma of 0.959 mV. Five design targets that keep margin
+against the limits are missed and pending with their best figures, with the
+trades recorded in the design failures (sections Window over the ranges and
+Inner loop at light load): an inner margin of 25 degrees (20.5), a
+unity-gain frequency of 2.6 MHz at the bottom of the window (2.59), 52
+degrees at its top with IN at 0.2 V (50.6), a systematic offset of 0.5 mV
+(-0.58 mV at ff with high passives, 110 C and 1.98 V), and the inner loop's
+stretch row of 45 degrees (31.1 at G = 1).
 
 ## Layout
 
