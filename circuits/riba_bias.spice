@@ -13,7 +13,7 @@ XMB4 VBP NX NR VSS sky130_fd_pr__nfet_01v8 w=160 l=1 nf=8 ad=23.2 as=29 pd=162.3
 XR1 NR VSS VSS sky130_fd_pr__res_high_po w=1.41 l=82.2
 
 * vbn for the fold sinks
-XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA pays for the gma path; 5 uA let vbn settle after hold and out overshot 40% at ff_hot
+XMP3 VBN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 10 uA pays for the gma path; at 5 uA vbn was still rising when hold let go, and out overshot 40% at ff_hot
 XMN1 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=28.5 l=8 nf=2 ad=4.133 as=8.265 pd=29.08 ps=58.16 $ 5% under the density of xm3 and xm4, so the sinks carry 100 uA
 
 * vbnc, a dense diode sets the fold nodes about 0.25 V up

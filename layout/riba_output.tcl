@@ -35,5 +35,5 @@ region substrate VSS [list \
 rings
 set trunk_left [expr {$right + 3}]
 trunks $nets $ports $trunk_left
-widen $trunk_left
+widen $nets $trunk_left
 finish riba_output

@@ -245,8 +245,8 @@ proc finish {cell} {
 }
 
 # wide buses, via arrays and trunks over what trunks drew, up to the same top
-proc widen {left} {
-    global nets buses wide trunk_pitch trunk_width
+proc widen {nets left} {
+    global buses wide trunk_pitch trunk_width
     set half [expr {$trunk_width / 2.0}]
     foreach bus $wide {
         lassign $bus net y width
