@@ -83,7 +83,7 @@ corners and 3.0 at that crossing, against 2.6. The 400 mV steps at G = 1 and
 step, settle at every corner and load. At the crossings of
 `signoff/riba_crossings.toml` the same run reads 2.73 MHz at least, 55.6
 degrees at least and a function error of 0.330% at most. Over the 24
-crossings of the ranges (`make crossings` on the circuits of commit 02c3bd3,
+crossings of the ranges (`make crossings` on commit 11ec736,
 see Crossings) every row is met, with 53.7 degrees and 2.59 MHz at the ends of
 the window and an inner margin of 20.5 degrees at worst, and every device
 keeps 50 mV above its saturation voltage (`make operating-points` on 02c3bd3,
