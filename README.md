@@ -54,10 +54,10 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `.ci/run` on a clean clone of commit f56cea3 with an empty HOME
+corners, from `.ci/run` on a clean clone of commit 010807e with an empty HOME
 on 2026-12-25. It ended in SIGNOFF PASS for all five configurations in
 `signoff/`, caught the three planted faults of `signoff/riba.toml` and the one
-of the core, passed its 82 tests and took 8.9 minutes on 8 cores (61.2 minutes
+of the core, passed its 82 tests and took 8.6 minutes on 8 cores (59.2 minutes
 of user CPU time). Every testbench runs the extracted core, second stage and
 output stage (capacitance only) with the bias, divider and decoder as
 schematics.
