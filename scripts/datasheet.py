@@ -33,8 +33,6 @@ OFFSET_LONG = ROOT / "build" / "offset_sigma"
 CONFIGURATIONS = {
     "riba": ROOT / "signoff" / "riba.toml",
     "riba_core": ROOT / "signoff" / "riba_core.toml",
-    "riba_stage2": ROOT / "signoff" / "riba_stage2.toml",
-    "riba_output": ROOT / "signoff" / "riba_output.toml",
     "datasheet": ROOT / "runs" / "datasheet.toml",
 }
 HEADER = ["row", "where", "value", "unit", "netlist"]
@@ -757,6 +755,9 @@ def build(arguments):
     lines.append(("Model", model_lines(model, list(corners))))
     if not arguments.model_sweep.is_file():
         raise DatasheetError(f"{arguments.model_sweep}: missing, make model-sweep writes it")
+    if drawn["riba"] != list(LAYOUTS):
+        raise DatasheetError(f"{CONFIGURATIONS['riba']} draws {', '.join(drawn['riba'])}, and the layout section "
+                             f"describes {', '.join(LAYOUTS)}")
     areas = {}
     for cell in LAYOUTS:
         picture = ROOT / "layout" / f"{cell}.png"

@@ -109,6 +109,19 @@ class Table(unittest.TestCase):
                                                           typical="highest"), CORNERS, [])
         self.assertEqual(line.source, "schematic")
 
+    def test_long_offset_run(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder, "values.csv")
+            path.write_text('row,where,value,unit,netlist\noffset_sigma,"ss_cold, sigma of 200 samples",0.959,mV,'
+                            'schematic\n')
+            self.assertEqual(datasheet.read_offset_long(path), (0.959, 200, "ss_cold"))
+            path.write_text('row,where,value,unit,netlist\noffset_sigma,ss_cold,0.959,mV,schematic\n')
+            with self.assertRaisesRegex(DatasheetError, "not one with its statistic"):
+                datasheet.read_offset_long(path)
+
+    def test_layout_section_names_every_drawn_block(self):
+        self.assertEqual(list(datasheet.LAYOUTS), datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"))
+
     def test_configurations_draw_the_core(self):
         drawn = ["riba_core", "riba_stage2", "riba_output"]
         self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"), drawn)
