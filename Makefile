@@ -66,10 +66,12 @@ model-values: layout
 	done
 
 # icarus over every gain code and load at tt, ss_cold and ff_hot, from the values of make model-values, beside
-# the transistor settle testbench at the same corners
+# the transistor settle testbench at the same corners, at G = 2 and at G = 1.25
 model-sweep: layout
 	for corner in tt ss_cold ff_hot; do \
 	  signoff sim $(CONFIG) settle --corner $$corner -j $(JOBS) --out build/model/settle/$$corner || test $$? -eq 1 || exit 1; \
+	  signoff sim $(CONFIG) settle --corner $$corner --at gcode=1 --at vlow=0.24 --at vhigh=0.56 --at cload=100p,500p \
+	    -j $(JOBS) --out build/model/settle_g1p25/$$corner || test $$? -eq 1 || exit 1; \
 	done
 	python3 scripts/model_sweep.py -j $(JOBS)
 

@@ -1,6 +1,12 @@
 * riba whole-circuit function after a supply ramp, inputs 0.2 0.4 0.6 V at each code
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
+.include ../circuits/riba_bias.spice
+.include ../circuits/riba_core.spice
+.include ../circuits/riba_stage2.spice
+.include ../circuits/riba_output.spice
+.include ../circuits/riba_divider.spice
+.include ../circuits/riba_decode.spice
 .param vdd=1.8 cload=500p
 
 * supply ramps in 20 us, then one code every 15 us from 30 us

@@ -1,6 +1,12 @@
 * riba gain error, slope from 0.25 to 0.55 V at each code
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
+.include ../circuits/riba_bias.spice
+.include ../circuits/riba_core.spice
+.include ../circuits/riba_stage2.spice
+.include ../circuits/riba_output.spice
+.include ../circuits/riba_divider.spice
+.include ../circuits/riba_decode.spice
 .param vdd=1.8 cload=500p gcode=0
 
 VIN SRC 0 0.4

@@ -1,6 +1,12 @@
 * riba start-up after a supply ramp of tramp, g = 2, in 0.4 V
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
+.include ../circuits/riba_bias.spice
+.include ../circuits/riba_core.spice
+.include ../circuits/riba_stage2.spice
+.include ../circuits/riba_output.spice
+.include ../circuits/riba_divider.spice
+.include ../circuits/riba_decode.spice
 .param vdd=1.8 cload=500p tramp=1u
 
 VDD VDD 0 pwl(0 0 {tramp} {vdd})

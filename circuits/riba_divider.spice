@@ -54,7 +54,4 @@ XCLA FB OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCLB FB OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 XCLC FB OUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
-* bottom plates to substrate
-CP1 OUT VSS 37f
-
 .ends riba_divider

@@ -135,10 +135,10 @@ those voltages by sources that also read the port currents.
 
    * - Value
      - Block run
-   * - gm1
+   * - gm1, fold pole
      - riba_core with riba_bias, differential input to the current into N1,
-       taken at the one-pole crossing gm1/(2 pi Cm1), where the load
-       mirror's pole and zero have cut it by about 8% at tt
+       at 1 kHz, and the frequency where that current lags by 45 degrees
+       (8.05 MHz at tt, the fold nodes with the load mirror)
    * - R1
      - riba_core, conductance at N1 at 1 kHz
    * - Cm1, gmb
@@ -159,10 +159,29 @@ those voltages by sources that also read the port currents.
      - the three blocks, capacitance at N1 at 1 MHz
    * - Slew currents
      - riba_core, current into N1 with 0.3 V across the input pair
+   * - C_FB
+     - riba_core, capacitance at INN at 1 MHz, plus the divider's own at FB
+   * - Unit resistance, lead capacitor, switch
+     - riba_divider with FB held: the string's current at the operating
+       point, the current into FB for a voltage at OUT (the lead capacitor),
+       and the conductance at FB with S3 on and OUT at twice FB, less the
+       tap's 7.5 units
+   * - Release delays
+     - riba_bias loaded by riba_core and riba_stage2, in a transient with
+       EN rising and with a 1 us supply ramp, from EN at half the supply or
+       the supply at 1.55 V until HOLD falls through half the supply
 
 The model then uses the one-pole crossing gm1/Cm1, the dominant pole that it
-and the DC gain give, z1 and z2 of equations 5 and 6, and the pair of
-equation 7 at the load in question (``scripts/model_parameters.py``). The
-slew rates are the slew currents over Cm1. The buffer's corner is lower than
+and the DC gain give, the fold pole, z1 and z2 of equations 5 and 6, and the
+pair of equation 7 at the load in question (``scripts/model_parameters.py``).
+The slew rates are the slew currents over Cm1, and the input pair's current
+follows tanh of its overdrive between them, which the block's DC sweep of
+the pair matches within 4% at tt. The divider's lead sets a zero and a pole
+in the feedback at each gain code from the unit resistance, the switch, the
+lead capacitor and C_FB. The fold pole and the lead were added when the
+model's settling at G = 2 read 7 to 20% faster than the transistors': with
+them the model's loop gain lies within 1 dB and 2 degrees of the transistors'
+up to 5 MHz at tt and both loads, at G = 1, 1.25 and 2 (design failures,
+section Model settling). The buffer's corner is lower than
 gmb/Cm1 of the operating point because the capacitance at NB adds to Cm1
 there.

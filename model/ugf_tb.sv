@@ -3,6 +3,7 @@
 module ugf_tb #(
   parameter real A0 = `RIBA_A0,
   parameter real FP1_HZ = `RIBA_FP1_HZ,
+  parameter real FF_HZ = `RIBA_FF_HZ,
   parameter real FN_HZ = `RIBA_FN_HZ,
   parameter real ZETA = `RIBA_ZETA,
   parameter real FZ1_HZ = `RIBA_FZ1_HZ,
@@ -25,6 +26,9 @@ module ugf_tb #(
   // the dominant output moves at most amplitude * A0 * wp1 per second, held to 1% of the slew limit
   localparam real AMPLITUDE_V = 0.01 * SLEW_V_PER_S / (2.0 * PI * A0 * FP1_HZ);
 
+  // open loop about 0 V, with rails far beyond the tone at out
+  localparam real RAIL_V = 1.0;
+
   real err = 0.0;
   logic en = 1'b0;
   real out;
@@ -33,10 +37,16 @@ module ugf_tb #(
   integer iteration;
 
   riba_loop #(
-    .A0(A0), .FP1_HZ(FP1_HZ), .FN_HZ(FN_HZ), .ZETA(ZETA), .FZ1_HZ(FZ1_HZ), .FZ2_HZ(FZ2_HZ),
-    .SLEW_UP_V_PER_US(SLEW_UP_V_PER_US), .SLEW_DOWN_V_PER_US(SLEW_DOWN_V_PER_US), .STEP_PS(STEP_PS)
+    .A0(A0), .FP1_HZ(FP1_HZ), .FF_HZ(FF_HZ), .FN_HZ(FN_HZ), .ZETA(ZETA), .FZ1_HZ(FZ1_HZ), .FZ2_HZ(FZ2_HZ),
+    .SLEW_UP_V_PER_US(SLEW_UP_V_PER_US), .SLEW_DOWN_V_PER_US(SLEW_DOWN_V_PER_US), .ENABLE_DELAY_US(0.0),
+    .STEP_PS(STEP_PS)
   ) loop (
-    .err(err),
+    .in(err),
+    .beta(0.0),
+    .lead_zero_s(0.0),
+    .lead_pole_s(0.0),
+    .vdd(RAIL_V),
+    .vss(-RAIL_V),
     .en(en),
     .out(out)
   );

@@ -27,6 +27,9 @@ LAYOUTS = {
     "riba_core": "the core: the first stage with Cm1, the gma path and Cm2",
     "riba_stage2": "the second stage",
     "riba_output": "the output stage",
+    "riba_bias": "the bias: the beta multiplier, start-up, hold and power-down",
+    "riba_decode": "the gain decoder and the enable inverter",
+    "riba_divider": "the divider: 30 interleaved units, the gain switches and the lead capacitor",
 }
 OFFSET_LONG = ROOT / "build" / "offset_sigma"
 
@@ -44,20 +47,23 @@ MODEL_KEYS = ("icarus_ugf_mhz", "verilator_ugf_mhz", "transistor_ugf_mhz", "erro
 SIMULATORS = ("icarus", "verilator")
 MODEL_SHOWS = [
     "the dominant pole, the non-dominant pair and both zeros of the DACRNM relations at the load in question",
-    "slew in each direction",
+    "the first stage's fold pole",
+    "the input pair's current against its overdrive, which sets the slew in each direction",
+    "the divider's lead capacitor against the tap's source resistance at each gain code",
     "the systematic input offset",
     "the four gain codes and EN",
+    "the release of OUT after EN or the supply ramp, with the bias's delay at the same corner",
+    "OUT held within the supply",
 ]
 MODEL_OMITS = [
     "the offset from mismatch",
     "supply rejection and noise",
     "the load mirror's pole and zero",
-    "the bias start-up after a supply ramp or EN",
+    "the second stage's saturation on a falling step and the recovery after it",
     "the output stage's current limits and the headroom near the rails",
 ]
-SOURCE_EXPLAINED = ("Extracted means the drawn core, second stage and output stage with their extracted "
-                    "capacitance, run together with the bias, the divider and the decoder as schematics, because "
-                    "those blocks are not drawn yet. Extracted core means the core alone is drawn, as in the "
+SOURCE_EXPLAINED = ("Extracted means every block drawn and run with its extracted capacitance, and the divider "
+                    "with the resistance of its links too. Extracted core means the core alone is drawn, as in the "
                     "core's own configuration.")
 GAINS = {"0": "1", "1": "1.25", "2": "1.5", "3": "2"}
 STEP = 0.4

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model_parameters import model_parameters
+from model_parameters import LOOP_PARAMETERS, VDD_ON_V, model_parameters
 import model_sim
 import wrdata
 
@@ -20,9 +20,11 @@ LOAD = 500e-12
 INPUT = 0.4
 SLEW_DRIVE = 0.3
 LOW = 1e3
+UNITS = 30
+RELEASE_STEP = "5n"
+RELEASE_STOP = "10u"
 C1_AT = 1e6
 RA_AT = 10e6
-CROSSING_PASSES = 3
 SWEEP = "ac dec 20 100 1g"
 BIAS = "XBIAS VDD 0 VDD 0 VBP VBPC VBNC VBN HOLD riba_bias"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -128,7 +130,7 @@ def first_stage(folder, point):
     held = {"INP": point["in_v"], "INN": point["fb_v"], "OUT": point["out_v"], "N1": point["n1_v"],
             "N2": point["n2_v"]}
     runs = [("input", {"INP": 0.5, "INN": -0.5}, ["N1"]), ("output", {"OUT": 1}, ["N1"]),
-            ("n1", {"N1": 1}, ["N1", "N2"]), ("n2", {"N2": 1}, ["N2"])]
+            ("n1", {"N1": 1}, ["N1", "N2"]), ("n2", {"N2": 1}, ["N2"]), ("inn", {"INN": 1}, ["INN"])]
     slew = f"""dc vinp {point['in_v'] - SLEW_DRIVE} {point['in_v'] + SLEW_DRIVE} {2 * SLEW_DRIVE}
 let slew_low = i(vn1)[0]
 let slew_high = i(vn1)[1]
@@ -137,9 +139,14 @@ print slew_low slew_high"""
                         [BIAS, "XCORE VDD 0 INP INN OUT N1 N2 VBP VBPC VBNC VBN riba_core"], held, runs, folder, slew)
     values = {}
 
-    # transconductance at low frequency; crossing_gm1 takes it at the crossing
+    # transconductance at low frequency, and the fold nodes' pole where its phase has fallen by 45 degrees
     frequency, currents = curves["input"]
-    values["gm1_low"] = abs(at(frequency, currents["i(vn1)"], LOW))
+    values["gm1"] = abs(at(frequency, currents["i(vn1)"], LOW))
+    values["fold_pole_hz"] = fold_pole(frequency, currents["i(vn1)"])
+
+    # the pair's gate on inn, which loads the divider's tap
+    frequency, currents = curves["inn"]
+    values["c_inn"] = capacitance(frequency, currents["i(vinn)"])
 
     # cm1 through the current buffer, and the buffer's corner gmb/cm1
     frequency, currents = curves["output"]
@@ -170,7 +177,83 @@ print slew_low slew_high"""
     # slew currents that the first stage can put into cm1
     values["slew_current_up"] = abs(printed(log, "slew_high"))
     values["slew_current_down"] = abs(printed(log, "slew_low"))
-    return values, curves["input"]
+    return values
+
+
+def fold_pole(frequency, current):
+    reference = at(frequency, current, LOW)
+    phase = np.degrees(np.unwrap(np.angle(current / reference)))
+    beyond = np.nonzero((phase < -45) & (frequency > LOW))[0]
+    if not len(beyond):
+        raise BenchError("the first stage's transconductance never falls 45 degrees behind below 1 GHz")
+    index = beyond[0]
+    return float(np.exp(np.interp(-45, [phase[index], phase[index - 1]],
+                                  [np.log(frequency[index]), np.log(frequency[index - 1])])))
+
+
+def divider(folder, point):
+    """riba_divider with fb held: the unit resistance, the lead capacitor, fb's own capacitance and, at G = 2
+    with out at twice fb, the switch."""
+    held = {"OUT": point["out_v"], "FB": point["fb_v"], "S0": 0, "S1": 0, "S2": 0, "S3": 0}
+    runs = [("lead", {"OUT": 1}, ["FB"]), ("fb", {"FB": 1}, ["FB"])]
+    switch = f"""let string_current = -i(vout)
+print string_current
+alter vout dc = {2 * point["fb_v"]}
+let supply = v(vdd)
+alter vs3 dc = $&supply
+alter vfb ac = 1
+{SWEEP}
+wrdata switch.txt i(vfb)"""
+    log, curves = block("divider", "* riba divider", ["XDIVIDER 0 OUT FB S0 S1 S2 S3 riba_divider"], held, runs,
+                        folder, "op\n" + switch)
+    values = {"r_unit": point["out_v"] / printed(log, "string_current") / UNITS}
+    frequency, currents = curves["lead"]
+    values["c_lead"] = capacitance(frequency, currents["i(vfb)"])
+    frequency, currents = curves["fb"]
+    values["c_fb_divider"] = capacitance(frequency, currents["i(vfb)"]) - values["c_lead"]
+    frequency, currents = read_ac(folder / "switch.txt", ["i(vfb)"])
+    tap = values["r_unit"] * (UNITS / 2) / 2
+    values["r_switch"] = 1 / abs(at(frequency, currents["i(vfb)"], LOW).real) - tap
+    return values
+
+
+def crossing(time, trace, level, rising, after=0.0):
+    """First time after `after` that a trace passes a level in one direction, or None."""
+    above = trace > level
+    found = np.nonzero((above[1:] == rising) & (above[:-1] != rising) & (time[1:] > after))[0]
+    return None if not len(found) else float(time[found[0] + 1])
+
+
+def release(folder, point):
+    """riba_bias loaded by the core and the second stage: the time from en rising, and from the supply reaching
+    VDD_ON_V with en high, until hold falls and lets the second stage go."""
+    held = {"INP": point["in_v"], "INN": point["fb_v"], "OUT": point["out_v"], "N1": point["n1_v"],
+            "N2": point["n2_v"]}
+    runs = {"enable": ("{vdd}", "pwl(0 0 1u 0 1.01u {vdd})", "pwl(0 {vdd} 1u {vdd} 1.01u 0)"),
+            "supply": ("pwl(0 0 1u {vdd})", "pwl(0 0 1u {vdd})", "0")}
+    delays = {}
+    for run, (supply, enable, disable) in runs.items():
+        body = "\n".join([f"VDD VDD 0 {supply}", f"VEN EN 0 {enable}", f"VENB ENB 0 {disable}",
+                          "XBIAS VDD 0 EN ENB VBP VBPC VBNC VBN HOLD riba_bias",
+                          "XCORE VDD 0 INP INN OUT N1 N2 VBP VBPC VBNC VBN riba_core",
+                          "XSTAGE2 VDD 0 N1 N2 VBP ENB HOLD riba_stage2",
+                          *(f"V{port} {port} 0 {volts}" for port, volts in held.items()),
+                          ".control", "save v(vdd) v(en) v(hold)", f"tran {RELEASE_STEP} {RELEASE_STOP} 0 {RELEASE_STEP}",
+                          "set wr_singlescale", "set wr_vecnames", f"wrdata release_{run}.txt v(vdd) v(en) v(hold)",
+                          ".endc"])
+        ngspice(f"release_{run}", deck(f"* riba release after {run}", body), folder)
+        columns = wrdata.read_columns(folder / f"release_{run}.txt", 4, BenchError, ["time", "v(vdd)", "v(en)", "v(hold)"])
+        time, vdd, enable_v, hold = map(np.array, columns)
+        if run == "enable":
+            start = crossing(time, enable_v - vdd / 2, 0, True)
+        else:
+            start = crossing(time, vdd, VDD_ON_V, True)
+        risen = None if start is None else crossing(time, hold - vdd / 2, 0, True)
+        fallen = None if risen is None else crossing(time, hold - vdd / 2, 0, False, risen)
+        if fallen is None:
+            raise BenchError(f"hold never rose and fell again after {run} in {RELEASE_STOP}")
+        delays[f"{run}_delay_us"] = (fallen - start) * 1e6
+    return delays
 
 
 def second_stage(folder, point):
@@ -201,15 +284,6 @@ def output_stage(folder, point):
     return values
 
 
-def crossing_gm1(values, input_curve):
-    """gm1 at the one-pole crossing gm1/(2 pi cm1), found again with the gm1 of each pass."""
-    frequency, curves = input_curve
-    gm1 = values["gm1_low"]
-    for _ in range(CROSSING_PASSES):
-        gm1 = abs(at(frequency, curves["i(vn1)"], gm1 / (2 * math.pi * values["cm1"])))
-    return gm1
-
-
 # transistors: the loop bench at g = 1 and 500 pF
 
 def transistor_ugf(folder):
@@ -238,10 +312,11 @@ def transistor_ugf(folder):
 def main():
     folder = Path(setting("DIR"))
     point = operating_point(folder)
-    values, input_curve = first_stage(folder, point)
+    values = first_stage(folder, point)
     values |= second_stage(folder, point)
     values |= output_stage(folder, point)
-    values["gm1"] = crossing_gm1(values, input_curve)
+    values |= divider(folder, point)
+    values |= release(folder, point)
     values["c1"] = values["c1_core"] + values["c1_stage2"] + values["c1_output"]
     values["offset"] = point["out_v"] - point["in_v"]
     values |= {f"op_{name}": value for name, value in point.items()}
@@ -254,7 +329,8 @@ def main():
     summary = {"corner": setting("CORNER"), "transistor_ugf_hz": transistors, "parameters": parameters}
     print(f"transistor_ugf_mhz = {transistors / 1e6:.6g}")
     for simulator in SIMULATORS:
-        figures = model_sim.simulate("ugf_tb", parameters, simulator, folder / simulator)
+        loop = {name: parameters[name] for name in LOOP_PARAMETERS}
+        figures = model_sim.simulate("ugf_tb", loop, simulator, folder / simulator)
         model = figures["ugf_hz"]
         error = 100 * (model / transistors - 1)
         summary[simulator] = {"ugf_hz": model, "ugf_error_pct": error}

@@ -2,13 +2,21 @@ import math
 
 LOAD_RESISTANCE = 20e3
 
+# the supply at which the model counts its release delay; the bias run measures from the same level
+VDD_ON_V = 1.55
+
+# what the open-loop testbench takes: the loop without the divider, the supply or the release
+LOOP_PARAMETERS = ("a0", "fp1_hz", "ff_hz", "fn_hz", "zeta", "fz1_hz", "fz2_hz", "slew_up_v_per_us",
+                   "slew_down_v_per_us")
+
 
 def parallel(first, second):
     return first * second / (first + second)
 
 
 def model_parameters(values, load):
-    """Poles, zeros, gain, slew and offset of the model for one load capacitance, from the blocks' values."""
+    """Poles, zeros, gain, slew, offset, feedback and release of the model for one load capacitance, from the
+    blocks' values."""
     gm1, cm1, gmb = values["gm1"], values["cm1"], values["gmb"]
     gm2, r2, gma, ra, cm2 = values["gm2"], values["r2"], values["gma"], values["ra"], values["cm2"]
     gm3, gmf, c1 = values["gm3"], values["gmf"], values["c1"]
@@ -29,6 +37,7 @@ def model_parameters(values, load):
     return {
         "a0": a0,
         "fp1_hz": gbw / a0 / (2 * math.pi),
+        "ff_hz": values["fold_pole_hz"],
         "fn_hz": natural / (2 * math.pi),
         "zeta": linear * natural / 2,
         "fz1_hz": z1 / (2 * math.pi),
@@ -36,4 +45,11 @@ def model_parameters(values, load):
         "slew_up_v_per_us": values["slew_current_up"] / cm1 * 1e-6,
         "slew_down_v_per_us": values["slew_current_down"] / cm1 * 1e-6,
         "offset_v": values["offset"],
+        "r_unit_ohm": values["r_unit"],
+        "r_switch_ohm": values["r_switch"],
+        "c_lead_f": values["c_lead"],
+        "c_fb_f": values["c_fb_divider"] + values["c_inn"],
+        "enable_delay_us": values["enable_delay_us"],
+        "supply_delay_us": values["supply_delay_us"],
+        "vdd_on_v": VDD_ON_V,
     }

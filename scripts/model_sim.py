@@ -9,8 +9,9 @@ MODEL = ROOT / "model"
 SIMULATORS = ("icarus", "verilator")
 
 # real parameters of the model, by their lower-case names
-MODEL_PARAMETERS = ("a0", "fp1_hz", "fn_hz", "zeta", "fz1_hz", "fz2_hz", "slew_up_v_per_us",
-                    "slew_down_v_per_us", "offset_v", "step_ps")
+MODEL_PARAMETERS = ("a0", "fp1_hz", "ff_hz", "fn_hz", "zeta", "fz1_hz", "fz2_hz", "slew_up_v_per_us",
+                    "slew_down_v_per_us", "offset_v", "r_unit_ohm", "r_switch_ohm", "c_lead_f", "c_fb_f",
+                    "enable_delay_us", "supply_delay_us", "vdd_on_v", "supply_v", "step_ps")
 
 FIGURES = {
     "riba_tb": ("worst_error_mv",),

@@ -22,11 +22,16 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 GAINS = {0: 1.0, 1: 1.25, 2: 1.5, 3: 2.0}
 LOADS_PF = (100, 150, 220, 330, 500)
 
-# the transistor settle testbench steps OUT at G = 2, into 500 pF for the specification's row and 100 pF for the
-# project's; make model-sweep runs it at the sweep's corners
-TRANSISTOR_CODE = 3
-TRANSISTOR_LOADS_PF = (500, 100)
-TRANSISTOR_RUNS = ROOT / "build" / "model" / "settle"
+# the transistor settle testbench steps OUT at G = 2 into 500 and 100 pF for its rows; make model-sweep runs it
+# there and again at G = 1.25, at the sweep's corners, each run in a folder of signoff's naming
+TRANSISTOR_RUNS = ROOT / "build" / "model"
+TRANSISTOR_POINTS = {
+    (3, 500): ("settle", "{corner}"),
+    (3, 100): ("settle", "{corner}_cload_100p"),
+    (1, 500): ("settle_g1p25", "{corner}_cload_500p_gcode_1.0_vhigh_0.56_vlow_0.24"),
+    (1, 100): ("settle_g1p25", "{corner}_cload_100p_gcode_1.0_vhigh_0.56_vlow_0.24"),
+}
+AGREEMENT_PCT = 10
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 INTRODUCTION = """\
@@ -42,8 +47,9 @@ load by ``scripts/model_parameters.py``.
 
 The settling time runs from the step of IN until OUT stays within 4 mV (1% of
 the step) of its value 3.5 us after the step, as in the transistor settle
-testbench. OUT steps between 0.2 and 0.6 V at G = 1, 0.3 and 0.7 V at
-G = 1.25, 0.4 and 0.8 V at G = 1.5, and 0.6 and 1.0 V at G = 2.
+testbench, and IN ramps over 10 ns in both. OUT steps between 0.2 and 0.6 V
+at G = 1, 0.3 and 0.7 V at G = 1.25, 0.4 and 0.8 V at G = 1.5, and 0.6 and
+1.0 V at G = 2.
 """
 
 
@@ -82,13 +88,15 @@ def sweep(values, model_parameters, folder=BUILD, codes=tuple(GAINS), loads_pf=L
         return dict(zip(points, pool.map(settle, points)))
 
 
-def compare_with_transistors(results, corner, load_pf, transistor_up_us, transistor_down_us):
-    """Rows of the model's settling beside the transistor settle testbench's at the same corner and load."""
+def compare_with_transistors(results, corner, code, load_pf, transistor_up_us, transistor_down_us):
+    """Rows of the model's settling beside the transistor settle testbench's at the same corner, code and load,
+    with the model's error and whether it lies within AGREEMENT_PCT."""
     rows = []
     for direction, index, transistor in (("up", 0, transistor_up_us), ("down", 1, transistor_down_us)):
-        model = results[corner, TRANSISTOR_CODE, load_pf][index]
-        rows.append([corner, f"G = 2, {load_pf} pF, {direction}", f"{model:.3f}",
-                     "not run" if transistor is None else f"{transistor:.3f}"])
+        model = results[corner, code, load_pf][index]
+        error = 100 * (model / transistor - 1)
+        rows.append([corner, f"G = {GAINS[code]:g}, {load_pf} pF, {direction}", f"{model:.3f}", f"{transistor:.3f}",
+                     f"{error:+.1f}", "yes" if abs(error) <= AGREEMENT_PCT else "no"])
     return rows
 
 
@@ -118,10 +126,14 @@ def write_page(results, comparisons, commit, date, path=DOCUMENT, picture=True):
     for corner in corners:
         title = f"Corner {corner}"
         lines += [title, "~" * len(title), "", corner_table(results, corner, codes, loads_pf), ""]
+    missed = sum(row[-1] == "no" for row in comparisons)
     lines += ["Against the transistors", "-----------------------", "",
-              textwrap.fill("The transistor figures come from the settle testbench at the same corner. "
-                            "A cell that reads not run has no transistor figure in this run.", 78), "",
-              list_table(["Corner", "Step", "Model (us)", "Transistors (us)"], comparisons), ""]
+              textwrap.fill("The transistor figures come from the settle testbench at the same corner, with every "
+                            "drawn block extracted. The model should settle within "
+                            f"{AGREEMENT_PCT}% of the transistors at each of these points. "
+                            f"{missed} of the {len(comparisons)} points lie beyond it in this run.", 78), "",
+              list_table(["Corner", "Step", "Model (us)", "Transistors (us)", "Error (%)",
+                          f"Within {AGREEMENT_PCT}%"], comparisons), ""]
     path.write_text("\n".join(lines))
 
 
@@ -159,18 +171,17 @@ def git(*arguments):
 
 
 def transistor_figures(folder=TRANSISTOR_RUNS):
-    """Settling up and down in us from the settle testbench's run logs, by (corner, load in pF)."""
+    """Settling up and down in us from the settle testbench's run logs, by (corner, code, load in pF)."""
     figures = {}
     for corner in CORNERS:
-        for load in TRANSISTOR_LOADS_PF:
-            name = corner if load == 500 else f"{corner}_cload_{load}p"
-            log = folder / corner / "spec" / "settle" / name / "run.log"
+        for (code, load), (run, name) in TRANSISTOR_POINTS.items():
+            log = folder / run / corner / "spec" / "settle" / name.format(corner=corner) / "run.log"
             if not log.is_file():
                 raise SweepError(f"{log} is missing; make model-sweep runs the settle testbench first")
             found = re.findall(rf"(?m)^settle_us\s*=\s*({NUMBER})\s*$", log.read_text())
             if len(found) != 2:
                 raise SweepError(f"{log} holds {len(found)} settling figures, not an up and a down")
-            figures[corner, load] = tuple(float(figure) for figure in found)
+            figures[corner, code, load] = tuple(float(figure) for figure in found)
     return figures
 
 
@@ -192,8 +203,8 @@ def main():
         results = sweep(values, model_parameters, jobs=arguments.jobs)
         comparisons = []
         for corner in CORNERS:
-            for load in TRANSISTOR_LOADS_PF:
-                comparisons += compare_with_transistors(results, corner, load, *transistors[corner, load])
+            for code, load in TRANSISTOR_POINTS:
+                comparisons += compare_with_transistors(results, corner, code, load, *transistors[corner, code, load])
         commit = arguments.commit or git("rev-parse", "--short", "HEAD")
         if not arguments.commit and git("status", "--porcelain", "--", "model", "scripts"):
             commit += " with local changes"
@@ -209,7 +220,7 @@ def main():
         worst = max((max(results[corner, code, load]), code, load) for code in GAINS for load in LOADS_PF)
         print(f"{corner}: slowest {worst[0]:.3f} us at G = {GAINS[worst[1]]:g}, {worst[2]} pF")
     for row in comparisons:
-        print(f"{row[0]}, {row[1]}: model {row[2]} us, transistors {row[3]}")
+        print(f"{row[0]}, {row[1]}: model {row[2]} us, transistors {row[3]} us, {row[4]}%")
     print(f"wrote {DOCUMENT.relative_to(ROOT)} and {PICTURE.relative_to(ROOT)}")
     return 0
 

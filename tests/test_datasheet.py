@@ -123,7 +123,7 @@ class Table(unittest.TestCase):
         self.assertEqual(list(datasheet.LAYOUTS), datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"))
 
     def test_configurations_draw_the_core(self):
-        drawn = ["riba_core", "riba_stage2", "riba_output"]
+        drawn = ["riba_core", "riba_stage2", "riba_output", "riba_bias", "riba_decode", "riba_divider"]
         self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"), drawn)
         self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba_core.toml"), ["riba_core"])
         self.assertEqual(datasheet.drawn_cells(ROOT / "signoff" / "riba_stage2.toml"), ["riba_stage2"])

@@ -2,6 +2,8 @@ import datetime
 import importlib.util
 import json
 import math
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -14,21 +16,25 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import model_sim  # noqa: E402
 import model_sweep  # noqa: E402
 
-# pair and both zeros far above the crossing, so that |T| = 1 at A0 FP1_HZ
-ONE_POLE = {"a0": 1e6, "fp1_hz": 3.0, "fn_hz": 1e9, "zeta": 0.8, "fz1_hz": 1e9, "fz2_hz": 1e9}
+# fold pole, pair and both zeros far above the crossing, so that |T| = 1 at A0 FP1_HZ
+ONE_POLE = {"a0": 1e6, "fp1_hz": 3.0, "ff_hz": 1e9, "fn_hz": 1e9, "zeta": 0.8, "fz1_hz": 1e9, "fz2_hz": 1e9}
+
+# the settle testbench's 10 ns ramp of IN delays a one-pole response by half of it
+RAMP_DELAY_US = 0.005
 
 # planted: the pair in the right half plane, and a pair at 0 Hz that divides by zero
 UNSTABLE_PAIR = {"zeta": -0.5}
 ZERO_PAIR = {"fn_hz": 0.0}
 
 
-def analog_crossing(a0, fp1_hz, fn_hz, zeta, fz1_hz, fz2_hz):
+def analog_crossing(a0, fp1_hz, ff_hz, fn_hz, zeta, fz1_hz, fz2_hz):
     """Frequency where the continuous-time |T| falls through 1, by bisection on a log scale."""
     def magnitude(frequency):
         s = 2j * math.pi * frequency
         natural = 2 * math.pi * fn_hz
         value = (a0 * (1 + s / (2 * math.pi * fz1_hz)) * (1 + s / (2 * math.pi * fz2_hz))
-                 / ((1 + s / (2 * math.pi * fp1_hz)) * (1 + 2 * zeta * s / natural + (s / natural) ** 2)))
+                 / ((1 + s / (2 * math.pi * fp1_hz)) * (1 + s / (2 * math.pi * ff_hz))
+                    * (1 + 2 * zeta * s / natural + (s / natural) ** 2)))
         return abs(value)
 
     low, high = 1e5, 1e8
@@ -57,10 +63,25 @@ class SelfCheck(unittest.TestCase):
                 self.assertLess(figures["worst_error_mv"], 0.5)
 
     def test_unstable_pair_fails(self):
+        # held within the supply, an unstable loop swings between the rails and never settles
         for simulator in model_sim.SIMULATORS:
             with self.subTest(simulator=simulator):
-                with self.assertRaisesRegex(model_sim.ModelError, "OUT is not finite or beyond"):
+                with self.assertRaisesRegex(model_sim.ModelError, "supply ramp: OUT .* expected"):
                     model_sim.simulate("riba_tb", UNSTABLE_PAIR, simulator, BUILD)
+
+    def test_planted_bugs_fail(self):
+        for patch, message in (("model_release_ignored.patch", "before the release"),
+                               ("model_supply_unclamped.patch", "outside the supply")):
+            with self.subTest(patch=patch), tempfile.TemporaryDirectory() as folder:
+                shutil.copytree(ROOT / "model", Path(folder) / "model")
+                subprocess.run(["git", "apply", str(CASES / patch)], cwd=folder, check=True)
+                original = model_sim.MODEL
+                model_sim.MODEL = Path(folder) / "model"
+                try:
+                    with self.assertRaisesRegex(model_sim.ModelError, message):
+                        model_sim.simulate("riba_tb", {}, "icarus", BUILD)
+                finally:
+                    model_sim.MODEL = original
 
     def test_not_a_number_fails(self):
         with self.assertRaisesRegex(model_sim.ModelError, r"OUT is not finite or beyond .*nan"):
@@ -77,8 +98,9 @@ class UnityGain(unittest.TestCase):
         self.assertEqual(f"{found['icarus']:.6e}", f"{found['verilator']:.6e}")
 
     def test_real_pair_and_zeros(self):
-        # zeta above 1 gives two real poles, at 5.4 and 75 MHz
-        parameters = {"a0": 1e6, "fp1_hz": 3.0, "fn_hz": 20e6, "zeta": 2.0, "fz1_hz": 50e6, "fz2_hz": 1e6}
+        # zeta above 1 gives two real poles, at 5.4 and 75 MHz, beside the fold pole at 30 MHz
+        parameters = {"a0": 1e6, "fp1_hz": 3.0, "ff_hz": 30e6, "fn_hz": 20e6, "zeta": 2.0, "fz1_hz": 50e6,
+                      "fz2_hz": 1e6}
         ugf = model_sim.simulate("ugf_tb", parameters, "icarus", BUILD)["ugf_hz"]
         self.assertAlmostEqual(ugf / analog_crossing(**parameters), 1.0, delta=0.01)
 
@@ -89,17 +111,19 @@ class Settling(unittest.TestCase):
         # closed loop at G = 1 is one pole at A0 FP1_HZ, settling to 1% in ln(100) time constants
         parameters = ONE_POLE | {"slew_up_v_per_us": 1e3, "slew_down_v_per_us": 1e3, "gain_code": 0}
         figures = model_sim.simulate("settle_tb", parameters, "icarus", BUILD)
-        expected = math.log(100) / (2 * math.pi * ONE_POLE["a0"] * ONE_POLE["fp1_hz"]) * 1e6
+        expected = math.log(100) / (2 * math.pi * ONE_POLE["a0"] * ONE_POLE["fp1_hz"]) * 1e6 + RAMP_DELAY_US
         self.assertAlmostEqual(figures["settle_up_us"] / expected, 1.0, delta=0.02)
         self.assertAlmostEqual(figures["settle_down_us"] / expected, 1.0, delta=0.02)
 
     def test_slew_limited(self):
-        # slewing until the linear slope falls to the slew rate, then one pole
+        # the error e of one pole through the pair's tanh falls as de/dt = -S tanh(e / (S tau)), so
+        # S tau ln sinh(e / (S tau)) falls at the rate S
         parameters = ONE_POLE | {"slew_up_v_per_us": 2.0, "slew_down_v_per_us": 0.5, "gain_code": 0}
         figures = model_sim.simulate("settle_tb", parameters, "icarus", BUILD)
         tau_us = 1e6 / (2 * math.pi * ONE_POLE["a0"] * ONE_POLE["fp1_hz"])
         for name, slew in (("settle_up_us", 2.0), ("settle_down_us", 0.5)):
-            expected = (0.4 - slew * tau_us) / slew + tau_us * math.log(slew * tau_us / 0.004)
+            knee = slew * tau_us
+            expected = tau_us * math.log(math.sinh(0.4 / knee) / math.sinh(0.004 / knee)) + RAMP_DELAY_US
             self.assertAlmostEqual(figures[name] / expected, 1.0, delta=0.02, msg=name)
 
 
@@ -129,8 +153,10 @@ class Sweep(unittest.TestCase):
 
         # the pair falls with the load, so 500 pF rings longer
         self.assertNotEqual(results["tt", 3, 100], results["tt", 3, 500])
-        comparisons = model_sweep.compare_with_transistors(results, "tt", 500, 0.8, None)
-        self.assertEqual([row[3] for row in comparisons], ["0.800", "not run"])
+        up, down = results["tt", 3, 500]
+        comparisons = model_sweep.compare_with_transistors(results, "tt", 3, 500, up * 1.05, down * 1.2)
+        self.assertEqual([row[4] for row in comparisons], [f"{100 * (1 / 1.05 - 1):+.1f}", f"{100 * (1 / 1.2 - 1):+.1f}"])
+        self.assertEqual([row[5] for row in comparisons], ["yes", "no"])
         with tempfile.TemporaryDirectory() as folder:
             page = Path(folder) / "model_sweep.rst"
             model_sweep.write_page(results, comparisons, "0000000", datetime.date.today().isoformat(), page, picture=False)

@@ -127,19 +127,32 @@ and N2.
 simulations. It runs under Icarus Verilog (`iverilog -g2012`) and Verilator
 (`verilator --binary --timing`), which print the same results. The module
 `riba` closes the loop around `riba_loop`, whose open-loop gain from the error
-IN + OFFSET_V - OUT/G to OUT is
+x = IN + OFFSET_V - beta(s) OUT to OUT is
 
-    T(s) = A0 (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + 2 ZETA s/wn + s^2/wn^2))
+    T(s) = A0 (1 + s/wz1)(1 + s/wz2) / ((1 + s/wp1)(1 + s/wf)(1 + 2 ZETA s/wn + s^2/wn^2))
 
-with w = 2 pi f. The dominant section and the biquad of the pair and both
-zeros are each discretised by the bilinear transform at a fixed step, which
-the model times itself, so a user only connects the ports. The output of the
-dominant section is slew-limited, and the feedback takes OUT from the
-previous step. With EN low OUT is 0 V and every state is cleared.
+with w = 2 pi f. The feedback carries the divider's lead capacitor against the
+tap's source resistance R_t (the sections in parallel plus the switch) and the
+input pair's gate on FB:
+
+    beta(s) = beta0 (1 + s C_LEAD_F R_t / beta0) / (1 + s (C_LEAD_F + C_FB_F) R_t)
+
+where beta0 is 1, 0.8, 2/3 or 1/2. The error passes through the input pair's
+large-signal curve, K tanh(x/K), before the fold pole wf, where the knee K is
+the slew rate over the gain-bandwidth, so the first stage slews at the
+overdrive of the step rather than at a fixed limit. Each section is
+discretised by the bilinear transform at a fixed step, which the model times
+itself, so a user only connects the ports. OUT and the dominant state are
+held between 0 V and the supply. With EN low, or the supply below VDD_ON_V,
+OUT is 0 V and every state is cleared. After EN rises with the supply up, or
+the supply reaches VDD_ON_V with EN high, OUT stays at 0 V for the bias's
+release delay and then slews and settles, as the transistors do when HOLD
+lets the second stage go.
 
 | Port | Type | Function |
 | --- | --- | --- |
 | in | input real | IN in volts |
+| vdd | input real | supply in volts |
 | g | input logic [1:0] | gain code, g[1] as G1 and g[0] as G0 |
 | en | input logic | high enables |
 | out | output real | OUT in volts |
@@ -148,10 +161,15 @@ previous step. With EN low OUT is 0 V and every state is cleared.
 | --- | --- | --- |
 | A0 | V/V | open-loop DC gain |
 | FP1_HZ | Hz | dominant pole |
+| FF_HZ | Hz | the first stage's fold pole |
 | FN_HZ, ZETA | Hz, 1 | natural frequency and damping of the pair (two real poles when ZETA is above 1) |
 | FZ1_HZ, FZ2_HZ | Hz | left-half-plane zeros |
-| SLEW_UP_V_PER_US, SLEW_DOWN_V_PER_US | V/us | slew of OUT in each direction |
+| SLEW_UP_V_PER_US, SLEW_DOWN_V_PER_US | V/us | slew of OUT in each direction at full overdrive |
 | OFFSET_V | V | input-referred offset |
+| R_UNIT_OHM, R_SWITCH_OHM | Ohm | one divider unit and one gain switch |
+| C_LEAD_F, C_FB_F | F | the lead capacitor, and FB's capacitance to ground with the input pair's gate |
+| ENABLE_DELAY_US, SUPPLY_DELAY_US | us | release of OUT after EN rises, and after the supply reaches VDD_ON_V |
+| VDD_ON_V | V | supply at which the model counts its release, 1.55 by default |
 | STEP_PS | ps | update step, 500 by default |
 
 The defaults of the parameters are defined once, at the top of the file, and
@@ -162,17 +180,22 @@ simulator and returns its printed figures.
 
 | Testbench | What it does | Prints |
 | --- | --- | --- |
-| `riba_tb` | steps IN and toggles EN at every gain code, and fails unless OUT is within 0.5 mV of G (IN + OFFSET_V) 10 us after each event, 0 V with EN low, and finite | `worst_error_mv` |
+| `riba_tb` | ramps the supply, steps IN, toggles EN at every gain code and drives IN beyond the supply at G = 2, and fails unless OUT is 0 V until each release delay and rises after it, within 0.5 mV of G (IN + OFFSET_V) or of the supply 10 us after each event, 0 V with EN low, and between 0 V and the supply | `worst_error_mv` |
 | `ugf_tb` | drives `riba_loop` with small tones and bisects for the frequency where the magnitude of T is 1 | `ugf_hz` |
-| `settle_tb` | steps OUT by 400 mV up and down at the gain code GAIN_CODE, as the transistor settle testbench does | `settle_up_us`, `settle_down_us` |
+| `settle_tb` | steps OUT by 400 mV up and down at the gain code GAIN_CODE, with IN ramped over 10 ns, as the transistor settle testbench does | `settle_up_us`, `settle_down_us` |
 
 The parameters come from runs of the blocks at each corner, never from the
 whole loop's AC (compensation note, section Model parameters). The model
 testbench of `signoff/riba.toml` (`scripts/model_bench.py`) makes those runs
-on the extracted core, runs `ugf_tb` under both simulators and sets its
-unity-gain frequency at G = 1 into 500 pF beside the loop testbench's at the
-same corner (the specification's row, within 15%). The defaults in the file are
-its figures at tt.
+on the extracted blocks: the first stage (with the fold pole where its
+transconductance lags by 45 degrees, the slew currents at full overdrive and
+the capacitance of INN), the second and output stages, the divider with FB
+held (unit resistance, lead capacitor, FB's own capacitance and the switch at
+G = 2) and the bias loaded by the core and the second stage (the time from EN,
+and from the supply ramp, until HOLD falls). It runs `ugf_tb` under both
+simulators and sets its unity-gain frequency at G = 1 into 500 pF beside the
+loop testbench's at the same corner (the specification's row, within 15%).
+The defaults in the file are its figures at tt.
 
 ## Tools
 
