@@ -24,7 +24,7 @@ XM8B N1 VBPC PB VDD sky130_fd_pr__pfet_01v8_lvt w=360 l=2 nf=8 ad=52.2 as=65.25 
 * ra is a resistor, not a diode: a diode on na turns off whenever cm2 pulls na up, and the
 * ac-boosting gain then jumps, which kept a large step at 100 and 220 pF in a limit cycle
 XM15 NA N1 VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=0.25 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ 1.2x xm9, 37 uA at tt with its higher drain voltage
-XRA NA VDD VSS sky130_fd_pr__res_high_po w=1.41 l=13 $ 3.3 kohm with twice the gma current of a 6.5 kohm ra, so the na pole doubles at the same a_ac
+XRA NA VDD VSS sky130_fd_pr__res_high_po_1p41 l=13 $ 3.3 kohm with twice the gma current of a 6.5 kohm ra, so the na pole doubles at the same a_ac
 
 * cm1, six units
 XCM1A NB OUT sky130_fd_pr__cap_mim_m3_1 w=28.6 l=28.6

@@ -7,7 +7,7 @@ fix is what the design now does, and the last column names the row or run that
 covers it. Findings S1 and S2 came from a second reading of the plan and the
 specification. Findings V1 to V8 and W1 to W7 came from the review of the first
 cut and of the revised plan, which measured the first cut and tried each lever
-with ideal elements. Findings X1 to X3, X6, Y1 to Y3 and Y5 came from the
+with ideal elements. Findings X1 to X6 and Y1 to Y5 came from the
 review of the window over the specification's ranges, and findings Z1 to Z4
 and Q1 to Q5 from the review of the inner loop at light load. Rows named
 ``spec:NAME`` are rows of ``signoff/riba.toml`` and its locked limits.
@@ -253,6 +253,29 @@ and Q1 to Q5 from the review of the inner loop at light load. Rows named
        The wider M11 needs a smaller N2 swing, and the step is now monotonic
        at tt and ff_hot, with a 1.5 mV plateau at ss_rclow_110_1v62.
      - settle testbench waveform, design failures
+   * - X4
+     - The model settled 7 to 19% faster than the transistors at G = 2 and
+       slower at G = 1, because it left out the first stage's fold pole (8 MHz
+       at tt, 23 degrees at the crossing), the divider's lead in the
+       feedback and the pair's current at the step's real overdrive.
+     - serious
+     - The model takes the fold pole from the first stage's run, the lead
+       from a run of the divider with FB held and the pair's tanh between
+       the slew currents. Its loop gain lies within 1 dB and 2 degrees of
+       the transistors' up to 5 MHz, and its settling at G = 2 within
+       7% at every compared point. Six of the twelve G = 1.25 points still
+       miss (-22 to +25%) and are pending.
+     - make model-sweep (the model settling sweep, Against the transistors)
+   * - X5
+     - The model's OUT was valid as soon as EN rose and could leave the
+       supply, while the transistors hold OUT low for 1.4 to 3.8 us and stay
+       within the supply.
+     - minor
+     - The model takes a supply input, holds OUT and its dominant state
+       between 0 V and the supply, and keeps OUT at 0 V for the release
+       delay from EN or from the supply ramp, which a run of the bias
+       loaded by the core and the second stage measures at the same corner.
+     - the model's self-checking testbench, with two planted model bugs
    * - X6
      - R6 still called the 100 pF limit cycle open, and the crossings, the
        operating-points page and the pending list cited runs older than the
@@ -283,6 +306,18 @@ and Q1 to Q5 from the review of the inner loop at light load. Rows named
        margin and function rows at ss with low passives at 1.98 V at both
        temperatures, and at ff with high passives at 110 C and 1.98 V.
      - riba_crossings in CI
+   * - Y4
+     - The divider's locked row could not see the placement, and a
+       capacitance-only extraction left out the links.
+     - serious
+     - The 30 units are interleaved so that each group between used taps is
+       centred on the row, judged by reading the order in the script. The
+       sections at taps 20 and 24 share their centroid exactly, and those at
+       tap 15, of odd counts, lie a fifteenth of a unit pitch apart. Neighbour links
+       are equal straps and the five jumps are tracks of metal 3 and 4 under
+       1 ohm. The divider is extracted with resistance in its own
+       configuration and in every whole-circuit configuration.
+     - spec:gain_error_divider, spec:gain_error with parasitics rc
    * - Y5
      - The offset table's weights did not give its own entries, and the
        minimum areas gave 1.21 mV against 1.1 mV.

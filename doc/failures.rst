@@ -729,3 +729,127 @@ of the inner loop's fix (section Inner loop at light load) took the worst to
 -0.58 mV at ``ff_rchigh_110_1v98``, the one crossing left beyond 0.5 mV, with
 a function error of 0.330% there (crossings run of 02c3bd3). The miss is
 listed as pending.
+
+Model settling
+--------------
+
+At the points where the model sweep compares the model with the transistors
+(G = 2, 100 and 500 pF, tt, ss_cold and ff_hot) the model settled 7 to 20%
+faster than the transistors, and at G = 1 it settled slower. The open-loop
+gain of the model against the transistors' loop testbench at tt showed the
+cause: the model's phase stayed near -90 degrees up to 50 MHz, while the
+transistors lagged by 23 degrees more at the 3.4 MHz crossing (phase margin
+66 degrees at G = 1 and 500 pF, against about 90 in the model). A small step
+of 4 mV at G = 2 settled 10% faster in the model as well, so the miss was in
+the small-signal loop and not in the slew alone. The first stage's
+transconductance, from the block run that the model already made, lags by
+25 degrees at 3.4 MHz and 51 degrees at 10 MHz, which is one pole at 8.05 MHz
+(the fold nodes with the load mirror) within 2 degrees up to 30 MHz. No other
+block lags by more than 1.3 degrees at 10 MHz.
+
+The attempts below were each run at the 24 compared points (G = 1.25 and 2,
+up and down, 100 and 500 pF, tt, ss_cold and ff_hot) against the transistor
+settle testbench on the schematic divider and bias, then on the extracted
+blocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - G = 2 (12 points)
+     - G = 1.25 (12 points)
+   * - 1. The fold pole from the first stage's run, gm1 at 1 kHz instead of
+       at the crossing, and the divider's lead as a zero and a pole in the
+       feedback (tt's lead at every corner)
+     - -8.1% at 500 pF and -9.1% at 100 pF, tt, rising step (the other
+       points were not run)
+     - not run
+   * - 2. As 1, with the input pair's current as tanh of its overdrive
+       between the slew currents in place of a hard limit on the dominant
+       state, which brought the slope from 0.2 to 0.6 of the step from 2.87
+       to about 2.6 V/us, as in the transistors
+     - -11.4 to +15.9%, the worst at ss_cold and ff_hot, where the lead
+       differs from tt's
+     - -25.3 to +26.9%
+   * - 3. The lead from a run of the divider at each corner (unit
+       resistance, switch, lead capacitor and FB's capacitance with the
+       input pair's gate), and IN ramped over 10 ns as in the transistor
+       testbench
+     - -0.3 to +7.0%, every point within 10%
+     - -22.4 to +24.9%, six points beyond 10%
+
+With attempt 3 the model's loop gain lies within 1 dB and 2 degrees of the
+transistors' up to 5 MHz at tt, at 100 and 500 pF and at G = 1, 1.25 and 2,
+and its unity-gain frequency reads within 5.2% at the three corners. At G = 2
+the settling agrees within 7.0% at every point (``make model-sweep`` on the
+closing commit, the model settling sweep). At G = 1.25 the transistors settle
+in 0.17 to 0.46 us, where 10% is 17 to 46 ns, and three effects of that size
+remain. A 4 mV step at tt settles 15 ns later in the transistors than the step
+response computed from their own loop gain, which no block run shows. A
+falling 400 mV step drives N2 to about 0.15 V, the second stage saturates
+with M11 off, and its recovery rings at about 7 MHz through the band (ss_cold
+at 500 pF, 0.458 us down against 0.384 us up). And an overshoot near the
+band's edge moves the figure by a quarter when it crosses the band in one and
+not the other (ff_hot at 100 pF, up). The G = 1.25 points are listed as
+pending.
+
+Resistor models of the drawn widths
+-----------------------------------
+
+Magic extracts a drawn res_high_po as the kit's model of its width
+(``sky130_fd_pr__res_high_po_0p35``, ``_1p41``, ``_5p73``), while the
+schematics named the generic model with ``w``. At equal length the width
+models read higher at tt: 13.1% at 0.35 um, 2.1% at 1.41 um and 1.5% at
+5.73 um. The drawn bias therefore ran with XR2, XRH and XRD 13% high and XR1
+2% high. Every schematic now names the model of its drawn width, and the bias
+lengths are set for the values it was designed with: XR1 80.45 um (18.8 kOhm),
+XR2 73.75 um (82 kOhm), and XRH and XRD ten segments of 87.45 um each
+(0.97 MOhm). Ra (1.41/13) and the divider's units keep their lengths, because
+the design was measured on their extracted values.
+
+Inner margin with the drawn bias
+--------------------------------
+
+With every leaf drawn, the inner-loop margin at ff with high passives, -10 C
+and 1.98 V (G = 2, IN 0.6 V, 100 uA drawn, 100 pF) fell from 21.2 to 18.4
+degrees, against the gating 20. The operating point did not move (VBP, VBPC,
+VBNC and VBN within 0.2 mV of the schematic bias). Runs of the extracted bias
+with its capacitors removed net by net gave the cause: with none on VBNC the
+margin is 21.3 degrees. VBNC drives the gates of the cascodes M5 and M6 from
+the small dense diode XMN2, so its capacitance decides how firmly the cascode
+gates are held at the 65 MHz inner crossing.
+The firmer they are held, the more the current buffer passes there, and the
+inner crossing rises. An ideal capacitor on VBNC in the inner testbench gave
+18.9 degrees with 50 fF, 14.9 with 150 fF and -4.6 with 3 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Inner margin (degrees)
+     - Other effect
+   * - 1. Bias resistors on the models of their drawn widths, lengths set for
+       the designed values (section Resistor models of the drawn widths)
+     - 18.3
+     - none; the resistors were not the cause
+   * - 2. A resistor in series with the cascode gates inside the core (ideal
+       element, 10, 30 and 100 kOhm), to make the gates' impedance the
+       design's own and not the wiring's
+     - 20.6, 23.1 and 25.7 with 50 fF on the bias side; with 500 fF there,
+       10.5, 20.8 and 25.7
+     - outer phase margin at ss_rclow_110_1v62, 500 pF, G = 1 and IN 0.2 V
+       fell from 50.4 to 45.7 degrees (30 kOhm) and 37.9 (100 kOhm), against
+       the specification's 50, so it was not taken
+   * - 3. The bias redrawn so that VBNC is short: the diode row next to the
+       PMOS, XMN2 and XMD4 at its trunk end, XMP4 at the trunk end of its row
+       and the VBNC trunk nearest the rows (50 to 31 fF)
+     - 19.7
+     - taken
+
+The margin that VBNC's softness lends the inner loop is taken from the outer
+loop at the top of the window, which has no degree to spare with IN at 0.2 V.
+A firmly held VBNC with the inner loop retuned for it would make the margin
+independent of the wiring, and is the way to close the row. It moves both
+loops and was not attempted here. The row inner_margin_high_supply is listed
+as pending with 19.7 degrees, and the other inner rows are met (21.7 degrees
+at worst at the five corners, ring 2.87 per cycle).

@@ -23,17 +23,17 @@ set xmd5 {0.42 0.15 1}
 set xmd6 {0.42 0.15 1}
 
 # resistor width, segment length and segment count, segments in series
-set xr1 {1.41 82.2 1}
-set xr2 {0.35 83.5 1}
-set xrh {0.35 100 10}
-set xrd {0.35 100 10}
+set xr1 {1.41 80.45 1}
+set xr2 {0.35 73.75 1}
+set xrh {0.35 87.45 10}
+set xrd {0.35 87.45 10}
 
 # mim width, length and unit count
 set xcd {22.4 22.4 1}
 
 set ports {VDD VSS EN ENB VBP VBPC VBNC VBN HOLD}
 # trunks from left to right, the mim's nets first
-set nets {VBND VSS HOLD NX NR VBP SX PX VBPC VBNC VBN EN ENB VDD}
+set nets {VBNC VBND VSS HOLD NX NR VBP SX PX VBPC VBN EN ENB VDD}
 source layout/include/common.tcl
 start riba_bias
 
@@ -99,7 +99,8 @@ set beta [symmetric [list \
     [unit nfet_01v8 $xmb NX VBP NR] $half]]
 set dummy [unit nfet_01v8 $xma VSS VSS VSS]
 
-# start-up and hold, power-down, diodes, beta multiplier
+# start-up and hold, power-down, beta multiplier, then the diodes next to the pmos, so that vbnc,
+# whose capacitance takes inner-loop margin through the cascode gates, stays short
 region substrate VSS [list \
     [concat \
         [fingers nfet_01v8 $xmhd VBND HOLD VSS] \
@@ -109,21 +110,22 @@ region substrate VSS [list \
         [fingers nfet_01v8 $xms5 SX VBPC VSS]] \
     [concat \
         [fingers nfet_01v8 $xmd3 ENB VBN VSS] \
-        [fingers nfet_01v8 $xmd4 ENB VBNC VSS] \
         [fingers nfet_01v8 $xmd5 ENB NX VSS] \
         [fingers nfet_01v8 $xmd6 ENB SX VSS]] \
+    [tapped [concat [list $dummy] $beta [list $dummy]] VSS] \
     [concat \
-        [fingers nfet_01v8 $xmn2 VBNC VBNC VSS] \
         [fingers nfet_01v8 $xmn1 VBN VBN VSS] \
-        [fingers nfet_01v8 $xmn3 VBN VBPC VSS]] \
-    [tapped [concat [list $dummy] $beta [list $dummy]] VSS]]
+        [fingers nfet_01v8 $xmn3 VBN VBPC VSS] \
+        [fingers nfet_01v8 $xmd4 ENB VBNC VSS] \
+        [fingers nfet_01v8 $xmn2 VBNC VBNC VSS]]]
 
-# pmos mirror, xmp1 and xmp2 either side of xmp4
-set mirror [symmetric [list \
-    [unit pfet_01v8 $xmp4 VBP VBNC VDD] [lindex $xmp4 2] \
-    [unit pfet_01v8 $xmp1 VBP VBP VDD] [lindex $xmp1 2] \
-    [unit pfet_01v8 $xmp2 VBP NX VDD] [lindex $xmp2 2] \
-    [unit pfet_01v8 $xmp3 VBP VBN VDD] [lindex $xmp3 2]]]
+# pmos mirror, xmp1 and xmp2 at the centre of xmp3, and xmp4 at the trunk end to keep vbnc short
+set mirror [concat \
+    [symmetric [list \
+        [unit pfet_01v8 $xmp1 VBP VBP VDD] [lindex $xmp1 2] \
+        [unit pfet_01v8 $xmp2 VBP NX VDD] [lindex $xmp2 2] \
+        [unit pfet_01v8 $xmp3 VBP VBN VDD] [lindex $xmp3 2]]] \
+    [fingers pfet_01v8 $xmp4 VBP VBNC VDD]]
 set dummy [unit pfet_01v8 $xmp1 VDD VDD VDD]
 
 region well VDD [list \

@@ -13,7 +13,7 @@ set lead {26 3}
 set order {8 9 10 11 12 13 14 27 26 25 24 23 18 17 16 15 19 20 21 22 28 29 30 7 6 5 4 3 2 1}
 set switches {S0 30 S1 24 S2 20 S3 15}
 
-# jump tracks on m3 and m4 together, sized for this resistance each
+# resistance of each jump track, on m3 and m4 in parallel at 0.0235 ohm per square
 set track_ohms 0.25
 
 set units [llength $order]
@@ -24,11 +24,13 @@ start riba_divider
 
 lassign $unit width length
 set step [expr {$width + 2}]
+set last [expr {$units + 1}]
+set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+
+# half width and edges of the metal on a unit's head, from the unit's centre
 set side [expr {$width / 2.0 - 0.02}]
 set inner [expr {$length / 2.0 - 0.025}]
 set outer [expr {$length / 2.0 + 2.02}]
-set last [expr {$units + 1}]
-set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
 
 proc slot {unit} {
     global order

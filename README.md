@@ -6,10 +6,12 @@ set by G[1:0], onto a shared line of 100 to 500 pF in parallel with 20 kOhm.
 It runs from 1.62 to 1.98 V on 1.8 V devices, from -10 to 110 C junction. The
 amplifier has three stages with dual-active-capacitance reversed nested Miller
 compensation (DACRNM paper, Section II). The circuits are hand-written SPICE,
-one block a file, simulated in ngspice on the kit's models. The core (the first
-stage with Cm1, the gma path and Cm2), the second stage and the output stage
-are each drawn by a Magic script, checked by DRC and LVS, and simulated after
-capacitance extraction. The bias, divider and decoder are not drawn yet.
+one block a file, simulated in ngspice on the kit's models. Every leaf (the
+core with the first stage, Cm1, the gma path and Cm2, the second stage, the
+output stage, the bias, the divider and the decoder) is drawn by a Magic
+script, checked by DRC and LVS, and simulated after capacitance extraction,
+and the divider with the resistance of its links too. The top cell, which
+places and joins the leaves, is not drawn yet.
 
 Ra on the gma path is a res_high_po resistor. HOLD keeps the second stage low
 from the start of a supply ramp or of EN until about a microsecond after
@@ -21,13 +23,14 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
             | INN  PMOS folded cascode ----+---> M9 CS  ------+----> M11 M12 M13    |  |   100-500 pF
             |      gmb = cascode M6        |   gma M15, Ra -- Cm2 (NA to N2)        |  |   || 20 kOhm
             |      Cm1 from OUT to NB      +--------------------------> M14 ff      |  |
-            |  riba_bias: beta multiplier, start-up -> VBP VBPC VBNC VBN, HOLD     |  |
+            |  riba_bias*: beta multiplier, start-up -> VBP VBPC VBNC VBN, HOLD    |  |
             +-----------------------------------------------------------------------+  |
-   FB <-- riba_divider: 30 res_high_po units, switches at taps 30/24/20/15, 4 pF lead <--+
-   G1 G0 EN --> riba_decode --> S0..S3, ENB
+   FB <-- riba_divider*: 30 res_high_po units, switches at taps 30/24/20/15, 4 pF lead <-+
+   G1 G0 EN --> riba_decode* --> S0..S3, ENB
 ```
 
-The blocks marked * are drawn, and the bias, divider and decoder are schematics.
+The blocks marked * are drawn. The joins between them are estimates in
+`riba_amp` until the top cell is drawn.
 
 ## Pins
 
@@ -99,27 +102,33 @@ stretch row of 45 degrees (31.1 at G = 1).
 
 ## Layout
 
-`layout/riba_core.tcl`, `layout/riba_stage2.tcl` and `layout/riba_output.tcl`
-draw the three blocks from the kit's device generators, with the procedures
-that they share in `layout/include/common.tcl`. The core holds the input pair as a
+Each leaf has its own script in `layout/` that draws it from the kit's device
+generators, with the procedures that they share in
+`layout/include/common.tcl`. The core holds the input pair as a
 common-centroid array with a dummy at each end of every row, the fold sinks
 and the load mirror as common-centroid pairs of rows, the cascodes
 interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra below the
 sinks, and guard rings on every well and on the substrate. The output stage
 draws M12 and M13 from one unit finger, interdigitated between two dummies,
-and M9, M14 and M15 share one finger length and orientation. Every port is
-labelled on metal 3 at the top of its trunk. Each block has a configuration of
-its own (`signoff/riba_core.toml`, `signoff/riba_stage2.toml`,
-`signoff/riba_output.toml`) with DRC, LVS, capacitance extraction and its
-locked row with that block extracted, and `signoff/riba.toml` runs every
-testbench with the three blocks extracted. The layout notes (`doc/layout.rst`)
-give the areas, the matching, what the sensitive nets carry after extraction
-and the floorplan from which `riba_amp` takes its estimates of the joins of N1
-and N2.
+and M9, M14 and M15 share one finger length and orientation. The bias holds
+XMA among XMB1 to XMB4 in one common-centroid row and its PMOS mirrors from
+one unit finger. The divider interleaves its 30 units so that the two sections
+at each used tap share a centroid as nearly as the counts allow, with equal
+straps between neighbours and metal-3 and metal-4 tracks for the five jumps.
+The decoder is one row of gate pairs. Every port is labelled on metal 3 at the
+top of its trunk. Each block has a configuration of its own
+(`signoff/NAME.toml`) with DRC, LVS, extraction and its locked row with that
+block extracted, and `signoff/riba.toml` runs every testbench with all six
+extracted. The layout notes (`doc/layout.rst`) give the areas, the matching,
+what the sensitive nets carry after extraction and the floorplan from which
+`riba_amp` takes its estimates of the joins of N1 and N2.
 
 ![Core layout](layout/riba_core.png)
 ![Second stage layout](layout/riba_stage2.png)
 ![Output stage layout](layout/riba_output.png)
+![Bias layout](layout/riba_bias.png)
+![Divider layout](layout/riba_divider.png)
+![Decoder layout](layout/riba_decode.png)
 
 ## Model
 
@@ -239,7 +248,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | Folder | Contents |
 | --- | --- |
 | `circuits/` | one subcircuit a file, and the levels `riba_amp` and `riba` |
-| `layout/` | the Magic script of the core and its picture |
+| `layout/` | the Magic script and picture of each drawn block, and their shared procedures |
 | `model/` | the real-number model and its testbenches |
 | `bench/` | ngspice testbenches, one a figure group, and the shared measurements |
 | `signoff/` | the configurations, the locked limits and the pending list |
