@@ -23,10 +23,10 @@ set xmd5 {0.42 0.15 1}
 set xmd6 {0.42 0.15 1}
 
 # resistor width, segment length and segment count, segments in series
-set xr1 {1.41 80.45 1}
-set xr2 {0.35 73.75 1}
-set xrh {0.35 87.45 10}
-set xrd {0.35 87.45 10}
+set xr1 {1.41 82.2 1}
+set xr2 {0.35 83.5 1}
+set xrh {0.35 100 10}
+set xrd {0.35 100 10}
 
 # mim width, length and unit count
 set xcd {22.4 22.4 1}

@@ -21,7 +21,7 @@ LIMITS = ROOT / "signoff" / "riba.limits.toml"
 SIGNOFF = ROOT / "build" / "signoff"
 CURVES = ROOT / "build" / "datasheet"
 MODEL_SWEEP = ROOT / "doc" / "model_sweep.png"
-SWEEP_HEADER = ["Corner", "Step", "Model (us)", "Transistors (us)"]
+SWEEP_HEADER = ["Corner", "Step", "Model (us)", "Transistors (us)", "Error (%)", "Within 10%"]
 # the drawn blocks, each with its picture and what it holds
 LAYOUTS = {
     "riba_core": "the core: the first stage with Cm1, the gma path and Cm2",
@@ -135,9 +135,9 @@ def drawn_cells(configuration):
 
 
 def source_wording(netlist, drawn):
-    # the netlist column reads schematic whenever any block is a schematic; a block's own configuration, whose
-    # one cell is drawn, reads layout
-    if netlist in ("extracted", "layout") or (netlist == "schematic" and drawn):
+    # the netlist column reads schematic whenever any block is a schematic, configured when every block is drawn;
+    # a block's own configuration, whose one cell is drawn, reads layout
+    if netlist in ("extracted", "layout", "configured") or (netlist == "schematic" and drawn):
         return "extracted core" if list(drawn) == ["riba_core"] else "extracted"
     if netlist == "schematic":
         return "schematic"
@@ -697,14 +697,17 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
     text += [list_table(["Corner", "Icarus (MHz)", "Verilator (MHz)", "Transistors (MHz)", "Error (%)"], rows), ""]
 
     commit, points = sweep
-    ratios = [100 * (model / transistors - 1) for _, _, model, transistors in points]
-    below = sum(ratio < 0 for ratio in ratios)
+    ratios = {step: [] for step in ("G = 2", "G = 1.25")}
+    for _, step, model, transistors in points:
+        ratios[step.split(",")[0]].append(100 * (model / transistors - 1))
+    two, one = ratios["G = 2"], ratios["G = 1.25"]
     text += [wrap(f"The model's settling sweep (make model-sweep on commit {commit}) covers every gain code and "
-                  "loads of 100 to 500 pF at tt, ss_cold and ff_hot. At G = 2, where the transistor settle "
-                  f"testbench runs, the model's settling time differs from the transistors' by {min(ratios):+.0f}% "
-                  f"to {max(ratios):+.0f}%, and is shorter at {below} of the {len(ratios)} points. The model leaves "
-                  "out the load mirror's pole and zero near the crossing, a doublet of the kind that slows the "
-                  "end of a step."), ""]
+                  "loads of 100 to 500 pF at tt, ss_cold and ff_hot. Beside the transistor settle testbench, the "
+                  f"model's settling time differs from the transistors' by {min(two):+.0f}% to {max(two):+.0f}% at "
+                  f"G = 2 and by {min(one):+.0f}% to {max(one):+.0f}% at G = 1.25, where "
+                  f"{sum(abs(ratio) > 10 for ratio in one)} of the {len(one)} points lie beyond 10%. At G = 1.25 the "
+                  "model leaves out the second stage's saturation on a falling step and the ring of its recovery."),
+             ""]
     text += [list_table(["Corner", "Step", "Model (us)", "Transistors (us)"],
                         [[corner, step, f"{model:.3f}", f"{transistors:.3f}"]
                          for corner, step, model, transistors in points]), ""]

@@ -103,6 +103,7 @@ class Table(unittest.TestCase):
         self.assertEqual(datasheet.source_wording("schematic", ["riba_core", "riba_stage2", "riba_output"]),
                          "extracted")
         self.assertEqual(datasheet.source_wording("layout", ["riba_output"]), "extracted")
+        self.assertEqual(datasheet.source_wording("configured", ["riba_core", "riba_bias"]), "extracted")
         with self.assertRaises(DatasheetError):
             datasheet.source_wording("spectre", ["riba_core"])
         line = datasheet.characterize(self.values, Figure("Settling", "", "riba", "settling", "us",

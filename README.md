@@ -57,48 +57,47 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `.ci/run` on a clean clone of commit 010807e with an empty HOME
-on 2026-12-25. It ended in SIGNOFF PASS for all five configurations in
-`signoff/`, caught the three planted faults of `signoff/riba.toml` and the one
-of the core, passed its 82 tests and took 8.6 minutes on 8 cores (59.2 minutes
-of user CPU time). Every testbench runs the extracted core, second stage and
-output stage (capacitance only) with the bias, divider and decoder as
-schematics.
+corners, from `.ci/run` on a clean clone of commit a4be35e with an empty HOME
+on 2026-12-25. It caught the three planted faults of `signoff/riba.toml` and
+the one of the core, passed its 85 tests and took 25.8 minutes on 8 cores
+(190.4 minutes of user CPU time). Every testbench runs all six leaves
+extracted (capacitance, and the divider's links with their resistance too).
+Seven configurations ended in SIGNOFF PASS. `signoff/riba.toml` ended in
+SIGNOFF OPEN on one project row listed in `signoff/pending`, the inner-loop
+margin of 19.7 degrees at ff with high passives, -10 C and 1.98 V against 20.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| Input offset sigma, 30 samples | 1.5 mV max | 0.960 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.146% | ff_hot, G = 2 | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 108 dB | ss_rclow_110_1v62 | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.59 MHz | ff_rchigh_m10_1v62 | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.7 deg | ss_rclow_110_1v62, 500 pF | met |
+| Input offset sigma, 30 samples | 1.5 mV max | 1.054 mV | ss_cold | met |
+| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.137% | ff_hot, G = 2 | met |
+| Open-loop DC gain, 20 kOhm | 85 dB min | 107 dB | ss_rclow_110_1v62 | met |
+| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.62 MHz | ff_rchigh_m10_1v62 | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.3 deg | ss_rclow_110_1v62, 500 pF | met |
 | 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.77 us | ff_rchigh_m10_1v62 | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 479 uA | tt | met |
-| PSRR at 100 kHz (stretch) | 40 dB min | 51.2 dB | ss_rclow_110_1v62 | met |
-| Model unity-gain frequency against the transistors | within 15% | -8.5% | ss_rclow_110_1v62 | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 487 uA | tt | met |
+| PSRR at 100 kHz (stretch) | 40 dB min | 49.1 dB | ss_rclow_110_1v62 | met |
+| Model unity-gain frequency against the transistors | within 15% | -4.7% | ss_rclow_110_1v62 | met |
 
-The inner Miller loop keeps 22.9 degrees or more at the five corners, at
-G = 1 and 2 and with 100 uA drawn from OUT, and 21.2 degrees at
-ff_rchigh_m10_1v62 with 1.98 V, against the project's 20. After a 100 uA
-load step at 100 pF the ring on N2 falls by 4.3 or more per cycle at the five
-corners and 3.0 at that crossing, against 2.6. The 400 mV steps at G = 1 and
-2, the load steps and the small steps, each simulated with a 0.5 ns maximum
-step, settle at every corner and load. At the crossings of
-`signoff/riba_crossings.toml` the same run reads 2.73 MHz at least, 55.6
-degrees at least and a function error of 0.330% at most. Over the 24
-crossings of the ranges (`make crossings` on commit 11ec736,
-see Crossings) every row is met, with 53.7 degrees and 2.59 MHz at the ends of
-the window and an inner margin of 20.5 degrees at worst, and every device
-keeps 50 mV above its saturation voltage (`make operating-points` on 02c3bd3,
-54 mV at worst). At ss_cold, 200 offset samples (`make offset-sigma` on
-02c3bd3) give a sigma of 0.959 mV. Five design targets that keep margin
-against the limits are missed and pending with their best figures, with the
-trades recorded in the design failures (sections Window over the ranges and
-Inner loop at light load): an inner margin of 25 degrees (20.5), a
-unity-gain frequency of 2.6 MHz at the bottom of the window (2.59), 52
-degrees at its top with IN at 0.2 V (50.6), a systematic offset of 0.5 mV
-(-0.58 mV at ff with high passives, 110 C and 1.98 V), and the inner loop's
-stretch row of 45 degrees (31.1 at G = 1).
+At ss_cold, 200 offset samples (`make offset-sigma` on a4be35e) give a sigma
+of 0.962 mV, so the 30 samples' 1.054 mV is their spread. The inner Miller
+loop keeps 21.7 degrees or more at the five corners, at G = 1 and 2 and with
+100 uA drawn from OUT, against the project's 20, and 19.7 degrees at
+ff_rchigh_m10_1v62 with 1.98 V, where the capacitance of the drawn bias on
+VBNC took 1.5 degrees (design failures, section Inner margin with the drawn
+bias). After a 100 uA load step at 100 pF the ring on N2 falls by 2.87 or more
+per cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and
+the small steps, each simulated with a 0.5 ns maximum step, settle at every
+corner and load. At the crossings of `signoff/riba_crossings.toml` the same
+run reads 2.77 MHz at least, 55.2 degrees at least and a function error of
+0.348% at most. Over the 24 crossings of the ranges (`make crossings` on
+a4be35e, see Crossings) every specification row is met, with 53.6 degrees and
+2.63 MHz at the ends of the window, and the inner margin with 100 uA drawn
+falls under the project's 20 degrees at three crossings with 1.98 V (19.2 at
+worst). The model settles within 7.0% of the transistors at G = 2 at every
+compared point, and misses 10% at six of the twelve G = 1.25 points (`make
+model-sweep` on a4be35e, section Model settling sweep). The misses are listed
+in `signoff/pending` with their best figures, with the trades recorded in the
+design failures.
 
 ## Layout
 
@@ -240,7 +239,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `make offset-sigma` | none, printed and read by `make datasheet` | 200 offset samples at ss_cold with the drawn blocks extracted |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
-| `make model-values`, then `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot, beside the transistor settle testbench at 100 and 500 pF |
+| `make model-values`, then `make model-sweep` | Model settling sweep | the model's settling testbench at every gain code and load at tt, ss_cold and ff_hot, beside the transistor settle testbench at G = 1.25 and 2, 100 and 500 pF |
 | `make datasheet RUN="CI of ..." OFFSET_RUN="..."` | Datasheet | loop, step, supply rejection and noise curves at tt, with the CI run's figures and the model's |
 
 ## Layout of the tree
