@@ -798,14 +798,17 @@ Resistor models of the drawn widths
 
 Magic extracts a drawn res_high_po as the kit's model of its width
 (``sky130_fd_pr__res_high_po_0p35``, ``_1p41``, ``_5p73``), while the
-schematics named the generic model with ``w``. At equal length the width
-models read higher at tt: 13.1% at 0.35 um, 2.1% at 1.41 um and 1.5% at
-5.73 um. The drawn bias therefore ran with XR2, XRH and XRD 13% high and XR1
-2% high. Every schematic now names the model of its drawn width, and the bias
-lengths are set for the values it was designed with: XR1 80.45 um (18.8 kOhm),
-XR2 73.75 um (82 kOhm), and XRH and XRD ten segments of 87.45 um each
-(0.97 MOhm). Ra (1.41/13) and the divider's units keep their lengths, because
-the design was measured on their extracted values.
+schematics named the generic model with ``w``. Every schematic now names the
+model of its drawn width, so that the schematic and the extracted netlist
+name the same device. A check of the two in ``sky130.lib.spice`` read the
+width models 2 to 13% above the generic one at equal length, and the bias
+resistors were first shortened for it (XR2 to 73.75 um). The models that
+signoff runs (the kit's combined, continuous models) give the two the same
+value, so the shortened XR2 lowered VBPC and left M7A and M7B 19 mV of headroom
+at ss_rclow_110_1v62 (``make operating-points`` on a4be35e), against 54 mV
+before. The lengths are back at their designed values (XR1 82.2 um, XR2
+83.5 um, XRH and XRD ten segments of 100 um), and resistor values are now
+checked with the header of a signoff run.
 
 Inner margin with the drawn bias
 --------------------------------
@@ -828,10 +831,12 @@ inner crossing rises. An ideal capacitor on VBNC in the inner testbench gave
    * - Attempt
      - Inner margin (degrees)
      - Other effect
-   * - 1. Bias resistors on the models of their drawn widths, lengths set for
-       the designed values (section Resistor models of the drawn widths)
+   * - 1. Bias resistors shortened for the width models (section Resistor
+       models of the drawn widths), on the supposition that the drawn bias
+       ran at other currents
      - 18.3
-     - none; the resistors were not the cause
+     - none on the margin; the supposition was wrong and the lengths were
+       restored
    * - 2. A resistor in series with the cascode gates inside the core (ideal
        element, 10, 30 and 100 kOhm), to make the gates' impedance the
        design's own and not the wiring's
@@ -843,7 +848,7 @@ inner crossing rises. An ideal capacitor on VBNC in the inner testbench gave
    * - 3. The bias redrawn so that VBNC is short: the diode row next to the
        PMOS, XMN2 and XMD4 at its trunk end, XMP4 at the trunk end of its row
        and the VBNC trunk nearest the rows (50 to 31 fF)
-     - 19.7
+     - 19.7 with the shortened resistors, 19.8 with the designed ones
      - taken
 
 The margin that VBNC's softness lends the inner loop is taken from the outer
@@ -851,5 +856,5 @@ loop at the top of the window, which has no degree to spare with IN at 0.2 V.
 A firmly held VBNC with the inner loop retuned for it would make the margin
 independent of the wiring, and is the way to close the row. It moves both
 loops and was not attempted here. The row inner_margin_high_supply is listed
-as pending with 19.7 degrees, and the other inner rows are met (21.7 degrees
+as pending, and the other inner rows are met (21.7 degrees
 at worst at the five corners, ring 2.87 per cycle).

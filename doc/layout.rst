@@ -95,18 +95,15 @@ gates of the cascodes M5 and M6, and its capacitance takes inner-loop margin
 IN 0.6 V, 100 uA drawn and 100 pF), because the current buffer's gain at the
 inner crossing rises as the cascode gates are held more firmly. The first
 drawing put 50 fF on VBNC and read 18.3 degrees there. This one puts 31 fF on
-it and reads 19.7 degrees (design failures, section Inner margin with the
+it and reads 19.8 degrees (design failures, section Inner margin with the
 drawn bias). The join of VBNC to the core must stay as short when the top cell
 is drawn.
 
 XR1, XR2, XRH and XRD stand upright in one orientation with their top heads
-in line. XRH and XRD are each ten segments of 0.35/87.45 joined on metal 1,
+in line. XRH and XRD are each ten segments of 0.35/100 joined on metal 1,
 written the same way in the schematic, so both ends of each chain lie at the
 top next to the NMOS. The schematic names the models of the drawn widths
-(``sky130_fd_pr__res_high_po_0p35`` and ``_1p41``), which read 2 to 13% above
-the generic model at equal length, and the lengths are set for the values
-that the bias was designed with (design failures, section Resistor models of
-the drawn widths). XRD and XCD set when HOLD is released, so the 63 fF on
+(``sky130_fd_pr__res_high_po_0p35`` and ``_1p41``). XRD and XCD set when HOLD is released, so the 63 fF on
 VBND adds to XCD's 1 pF. About 45 fF of it is Magic's edge capacitance
 between XCD's own plates, which the kit's MIM model (an area term only) does
 not have. With the extracted bias and every other block as schematic, the

@@ -62,9 +62,8 @@ MODEL_OMITS = [
     "the second stage's saturation on a falling step and the recovery after it",
     "the output stage's current limits and the headroom near the rails",
 ]
-SOURCE_EXPLAINED = ("Extracted means every block drawn and run with its extracted capacitance, and the divider "
-                    "with the resistance of its links too. Extracted core means the core alone is drawn, as in the "
-                    "core's own configuration.")
+SOURCE_EXPLAINED = ("Extracted means every block drawn and run with its extracted capacitance. Extracted core "
+                    "means the core alone is drawn, as in the core's own configuration.")
 GAINS = {"0": "1", "1": "1.25", "2": "1.5", "3": "2"}
 STEP = 0.4
 BAND = 0.01

@@ -9,8 +9,8 @@ compensation (DACRNM paper, Section II). The circuits are hand-written SPICE,
 one block a file, simulated in ngspice on the kit's models. Every leaf (the
 core with the first stage, Cm1, the gma path and Cm2, the second stage, the
 output stage, the bias, the divider and the decoder) is drawn by a Magic
-script, checked by DRC and LVS, and simulated after capacitance extraction,
-and the divider with the resistance of its links too. The top cell, which
+script, checked by DRC and LVS, and simulated after capacitance extraction.
+The divider's own configuration extracts the resistance of its links too. The top cell, which
 places and joins the leaves, is not drawn yet.
 
 Ra on the gma path is a res_high_po resistor. HOLD keeps the second stage low
@@ -113,7 +113,8 @@ and M9, M14 and M15 share one finger length and orientation. The bias holds
 XMA among XMB1 to XMB4 in one common-centroid row and its PMOS mirrors from
 one unit finger. The divider interleaves its 30 units so that the two sections
 at each used tap share a centroid as nearly as the counts allow, with equal
-straps between neighbours and metal-3 and metal-4 tracks for the five jumps.
+straps between neighbours and metal-3 and metal-4 tracks for the five jumps,
+sized so that every link reads within 0.12 ohm of a strap on its side.
 The decoder is one row of gate pairs. Every port is labelled on metal 3 at the
 top of its trunk. Each block has a configuration of its own
 (`signoff/NAME.toml`) with DRC, LVS, extraction and its locked row with that
