@@ -263,8 +263,8 @@ and Q1 to Q5 from the review of the inner loop at light load. Rows named
        from a run of the divider with FB held and the pair's tanh between
        the slew currents. Its loop gain lies within 1 dB and 2 degrees of
        the transistors' up to 5 MHz, and its settling at G = 2 within
-       7% at every compared point. Six of the twelve G = 1.25 points still
-       miss (-22 to +25%) and are pending.
+       7% at every compared point. Five of the twelve G = 1.25 points still
+       miss (-24 to -10%) and are pending.
      - make model-sweep (the model settling sweep, Against the transistors)
    * - X5
      - The model's OUT was valid as soon as EN rose and could leave the

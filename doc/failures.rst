@@ -775,22 +775,26 @@ blocks.
        resistance, switch, lead capacitor and FB's capacitance with the
        input pair's gate), and IN ramped over 10 ns as in the transistor
        testbench
-     - -0.3 to +7.0%, every point within 10%
-     - -22.4 to +24.9%, six points beyond 10%
+     - -0.3 to +7.0%, every point within 10% (extracted blocks with the
+       bias resistors shortened, a4be35e); -0.4 to +6.8% with the designed
+       ones (77213fe)
+     - -22.4 to +24.9%, six points beyond 10% (a4be35e); -24.0 to +3.6%,
+       five points beyond 10% (77213fe)
 
 With attempt 3 the model's loop gain lies within 1 dB and 2 degrees of the
 transistors' up to 5 MHz at tt, at 100 and 500 pF and at G = 1, 1.25 and 2,
 and its unity-gain frequency reads within 5.2% at the three corners. At G = 2
-the settling agrees within 7.0% at every point (``make model-sweep`` on the
-closing commit, the model settling sweep). At G = 1.25 the transistors settle
-in 0.17 to 0.46 us, where 10% is 17 to 46 ns, and three effects of that size
+the settling agrees within 6.8% at every point (``make model-sweep`` on
+77213fe, the model settling sweep). At G = 1.25 the transistors settle
+in 0.17 to 0.46 us, where 10% is 17 to 46 ns, and two effects of that size
 remain. A 4 mV step at tt settles 15 ns later in the transistors than the step
 response computed from their own loop gain, which no block run shows. A
 falling 400 mV step drives N2 to about 0.15 V, the second stage saturates
 with M11 off, and its recovery rings at about 7 MHz through the band (ss_cold
-at 500 pF, 0.458 us down against 0.384 us up). And an overshoot near the
-band's edge moves the figure by a quarter when it crosses the band in one and
-not the other (ff_hot at 100 pF, up). The G = 1.25 points are listed as
+at 500 pF, 0.458 us down against 0.382 us up). An overshoot near the band's
+edge also moves a figure by up to a quarter when it crosses the band in one
+and not the other, which read +25% at ff_hot and 100 pF in the run of
+a4be35e and +3.6% in that of 77213fe. The G = 1.25 points are listed as
 pending.
 
 Resistor models of the drawn widths

@@ -31,8 +31,8 @@ common-centroid and interdigitated orders, tap rings, trunks) are in
      - 3,470
      - ``signoff/riba_output.toml``
    * - riba_bias
-     - 142.7 x 272.9
-     - 38,933
+     - 142.7 x 285.4
+     - 40,724
      - ``signoff/riba_bias.toml``
    * - riba_divider
      - 272.8 x 147.6
@@ -43,7 +43,7 @@ common-centroid and interdigitated orders, tap rings, trunks) are in
      - 2,809
      - ``signoff/riba_decode.toml``
 
-The areas are those that the closing CI run prints for each block's
+The areas are those that the CI run of 0fb3448 prints for each block's
 configuration.
 
 Matching
@@ -95,7 +95,7 @@ gates of the cascodes M5 and M6, and its capacitance takes inner-loop margin
 IN 0.6 V, 100 uA drawn and 100 pF), because the current buffer's gain at the
 inner crossing rises as the cascode gates are held more firmly. The first
 drawing put 50 fF on VBNC and read 18.3 degrees there. This one puts 31 fF on
-it and reads 19.8 degrees (design failures, section Inner margin with the
+it and reads 19.8 degrees in the CI of 0fb3448 (design failures, section Inner margin with the
 drawn bias). The join of VBNC to the core must stay as short when the top cell
 is drawn.
 
@@ -107,8 +107,8 @@ top next to the NMOS. The schematic names the models of the drawn widths
 VBND adds to XCD's 1 pF. About 45 fF of it is Magic's edge capacitance
 between XCD's own plates, which the kit's MIM model (an area term only) does
 not have. With the extracted bias and every other block as schematic, the
-output settles 0.17 to 0.39 us later after a 1 us supply ramp than with the
-schematic bias, well inside the locked row's 20 us.
+output settles 1.96 to 4.38 us after a 1 us supply ramp (the locked row,
+CI of 0fb3448), against the limit of 20 us.
 
 Decoder
 -------

@@ -675,9 +675,9 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
                   "Input-referred noise density at G = 1, tt. The 1 kOhm source resistor adds 4 nV/√Hz.")
 
     text += heading("Layout")
-    text += [wrap("The core, the second stage and the output stage are drawn and extracted. The bias, the "
-                  "divider and the decoder are schematics, and the joins of N1 and N2 between the drawn blocks "
-                  "are estimated from the floorplan until the top cell is drawn."), ""]
+    text += [wrap("Every leaf is drawn and extracted with its capacitance, and the divider's own configuration "
+                  "extracts the resistance of its links too. The joins of N1 and N2 between the leaves are "
+                  "estimated from the floorplan until the top cell is drawn."), ""]
     text += [list_table(["Block", "Contents", "Area (um2)"],
                         [[cell, contents, f"{areas[cell]:,.0f}"] for cell, contents in LAYOUTS.items()]), ""]
     for cell, contents in LAYOUTS.items():

@@ -57,47 +57,47 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `.ci/run` on a clean clone of commit a4be35e with an empty HOME
-on 2026-12-25. It caught the three planted faults of `signoff/riba.toml` and
-the one of the core, passed its 85 tests and took 25.8 minutes on 8 cores
-(190.4 minutes of user CPU time). Every testbench runs all six leaves
-extracted (capacitance, and the divider's links with their resistance too).
-Seven configurations ended in SIGNOFF PASS. `signoff/riba.toml` ended in
-SIGNOFF OPEN on one project row listed in `signoff/pending`, the inner-loop
-margin of 19.7 degrees at ff with high passives, -10 C and 1.98 V against 20.
+corners, from `.ci/run` on a clean clone of commit 0fb3448 with an empty HOME
+on 2026-12-26. It caught the three planted faults of `signoff/riba.toml` and
+the one of the core, passed its 85 tests and took 22.0 minutes on 8 cores
+(128.1 minutes of user CPU time). Every testbench runs all six leaves
+extracted with their capacitance. Seven configurations ended in SIGNOFF PASS.
+`signoff/riba.toml` ended in SIGNOFF OPEN on one project row listed in
+`signoff/pending`, the inner-loop margin of 19.8 degrees at ff with high
+passives, -10 C and 1.98 V against 20.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
-| Input offset sigma, 30 samples | 1.5 mV max | 1.054 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.137% | ff_hot, G = 2 | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 107 dB | ss_rclow_110_1v62 | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.62 MHz | ff_rchigh_m10_1v62 | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.3 deg | ss_rclow_110_1v62, 500 pF | met |
+| Input offset sigma, 30 samples | 1.5 mV max | 1.060 mV | ss_cold | met |
+| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.140% | ff_hot, G = 2 | met |
+| Open-loop DC gain, 20 kOhm | 85 dB min | 108 dB | ss_rclow_110_1v62 | met |
+| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.59 MHz | ff_rchigh_m10_1v62 | met |
+| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.6 deg | ss_rclow_110_1v62, 500 pF | met |
 | 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.77 us | ff_rchigh_m10_1v62 | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 487 uA | tt | met |
-| PSRR at 100 kHz (stretch) | 40 dB min | 49.1 dB | ss_rclow_110_1v62 | met |
-| Model unity-gain frequency against the transistors | within 15% | -4.7% | ss_rclow_110_1v62 | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 479 uA | tt | met |
+| PSRR at 100 kHz (stretch) | 40 dB min | 49.9 dB | ss_rclow_110_1v62 | met |
+| Model unity-gain frequency against the transistors | within 15% | -6.0% | ss_rclow_110_1v62 | met |
 
-At ss_cold, 200 offset samples (`make offset-sigma` on a4be35e) give a sigma
-of 0.962 mV, so the 30 samples' 1.054 mV is their spread. The inner Miller
+At ss_cold, 200 offset samples (`make offset-sigma` on 0fb3448) give a sigma
+of 0.973 mV, so the 30 samples' 1.060 mV is their spread. The inner Miller
 loop keeps 21.7 degrees or more at the five corners, at G = 1 and 2 and with
-100 uA drawn from OUT, against the project's 20, and 19.7 degrees at
+100 uA drawn from OUT, against the project's 20, and 19.8 degrees at
 ff_rchigh_m10_1v62 with 1.98 V, where the capacitance of the drawn bias on
-VBNC took 1.5 degrees (design failures, section Inner margin with the drawn
+VBNC took 1.4 degrees (design failures, section Inner margin with the drawn
 bias). After a 100 uA load step at 100 pF the ring on N2 falls by 2.87 or more
 per cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and
 the small steps, each simulated with a 0.5 ns maximum step, settle at every
 corner and load. At the crossings of `signoff/riba_crossings.toml` the same
-run reads 2.77 MHz at least, 55.2 degrees at least and a function error of
-0.348% at most. Over the 24 crossings of the ranges (`make crossings` on
-a4be35e, see Crossings) every specification row is met, with 53.6 degrees and
-2.63 MHz at the ends of the window, and the inner margin with 100 uA drawn
-falls under the project's 20 degrees at three crossings with 1.98 V (19.2 at
-worst). The model settles within 7.0% of the transistors at G = 2 at every
-compared point, and misses 10% at six of the twelve G = 1.25 points (`make
-model-sweep` on a4be35e, section Model settling sweep). The misses are listed
-in `signoff/pending` with their best figures, with the trades recorded in the
-design failures.
+run reads 2.73 MHz at least, 55.6 degrees at least and a function error of
+0.329% at most. Over the 24 crossings of the ranges (`make crossings` on
+77213fe, whose circuits and layouts are those of 0fb3448, see Crossings) every
+specification row is met, with 53.6 degrees and 2.59 MHz at the ends of the
+window, and the inner margin with 100 uA drawn falls under the project's 20
+degrees at three crossings with 1.98 V (19.3 at worst). The model settles
+within 6.8% of the transistors at G = 2 at every compared point, and misses
+10% at five of the twelve G = 1.25 points (`make model-sweep` on 77213fe,
+section Model settling sweep). The misses are listed in `signoff/pending` with
+their best figures, with the trades recorded in the design failures.
 
 ## Layout
 
