@@ -121,7 +121,9 @@ The fix keeps Ra as a resistor and Cm2 at 9.9 pF, so the zero lies near
 2.5 MHz, below every inner crossing. Ra is 6.3 kOhm (A_ac near 4.3). M5 and M6
 are 150/0.5 instead of 300/1, which lowers the capacitance on NB, and M10 is
 20/1, which lowers the capacitance on N2. Every 400 mV step, 100 uA load step
-and 40 mV step settles at every corner and load (CI run, see the README).
+and rising 40 mV step settles at every corner and load (CI run, see the
+README). Smaller disturbances that drive N2 towards VSS at G = 1 do not, see
+the README.
 
 Inner-loop margin
 -----------------

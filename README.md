@@ -86,8 +86,10 @@ ff_rchigh_m10_1v62 with 1.98 V, where the capacitance of the drawn bias on
 VBNC took 1.4 degrees (design failures, section Inner margin with the drawn
 bias). After a 100 uA load step at 100 pF the ring on N2 falls by 2.87 or more
 per cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and
-the small steps, each simulated with a 0.5 ns maximum step, settle at every
-corner and load. At the crossings of `signoff/riba_crossings.toml` the same
+the rising 40 mV steps, each simulated with a 0.5 ns maximum step, settle at
+every corner and load. A push of 15 pC into OUT or a 40 mV fall of IN at G = 1,
+500 pF and IN 0.2 V leaves the loop in a 5 MHz cycle of 56 mV at
+ss_rclow_110_1v62 (the rest rows, listed in `signoff/pending`). At the crossings of `signoff/riba_crossings.toml` the same
 run reads 2.73 MHz at least, 55.6 degrees at least and a function error of
 0.329% at most. Over the 24 crossings of the ranges (`make crossings` on
 77213fe, whose circuits and layouts are those of 0fb3448, see Crossings) every
