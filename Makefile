@@ -4,7 +4,7 @@ BENCH ?= function
 JOBS ?= 2
 CORNERS ?=
 
-.PHONY: function sim test layout picture signoff offset-sigma crossings operating-points pole-zero model-values model-sweep model-check datasheet lock clean
+.PHONY: function sim test layout picture signoff offset-sigma rest-mismatch crossings operating-points pole-zero model-values model-sweep model-check datasheet lock clean
 
 function: layout
 	signoff sim $(CONFIG) function --corner tt
@@ -43,10 +43,16 @@ offset-sigma: layout
 	signoff sim $(CONFIG) offset --corner $(OFFSET_CORNER) --samples 200 -j $(JOBS) --out build/offset_sigma || test $$? -eq 1
 	grep '^offset_sigma,' build/offset_sigma/spec/values.csv
 
+# the rest bench over ten mismatch samples at ss_rclow_110_1v62, where its cycle was found; signoff sim exits 1
+# on a missed row, and the figures are still in its table
+rest-mismatch: layout
+	signoff sim runs/rest_mismatch.toml rest --samples 10 -j $(JOBS) --out build/rest_mismatch || test $$? -eq 1
+	cat build/rest_mismatch/spec/table.md
+
 # every corner of runs/crossings.toml unless CORNERS names some; signoff sim exits 1 on a missed row,
 # which the table marks, and the table fails on a figure that is missing
 crossings: layout
-	signoff sim runs/crossings.toml loop offset function startup inner damping -j $(JOBS) --samples 0 --out build/crossings $(if $(CORNERS),--corner $(CORNERS)) || test $$? -eq 1
+	signoff sim runs/crossings.toml loop offset function startup inner damping rest -j $(JOBS) --samples 0 --out build/crossings $(if $(CORNERS),--corner $(CORNERS)) || test $$? -eq 1
 	python3 scripts/crossings_table.py build/crossings/spec/values.csv doc/crossings.rst
 
 operating-points:

@@ -16,8 +16,8 @@ save v(out)
 tran 0.5n 7.2u 0 0.5n
 let fine_start = 0
 .include steps.inc
-meas tran rest_high max v(out) from=5.2u to=7.2u
-meas tran rest_low min v(out) from=5.2u to=7.2u
-let pp_mv = 1000*(rest_high - rest_low)
+let window_start = 5.2u
+let window_end = 7.2u
+.include rest.inc
 print pp_mv
 .endc

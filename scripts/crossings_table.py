@@ -30,6 +30,8 @@ COLUMNS = [
     ("Inner PM, G = 2, 100 pF, 100 uA", "inner_margin_drawn",
      {"gcode": "3", "vin": "0.6", "iload": "100u", "cload": "100p"}, 1),
     ("Ring peak ratio, G = 2, 100 pF", "ring_damping", {}, 2),
+    ("Rest after 15 pC", "rest_charge", {}, 2),
+    ("Rest after a 40 mV fall", "rest_step", {}, 2),
 ]
 
 INTRODUCTION = """\
@@ -50,19 +52,23 @@ crossings configuration of CI, which holds the unity-gain frequency, phase
 margin and function rows there.
 
 The crossings run outside CI with ``make crossings`` (configuration
-``runs/crossings.toml``) with the extracted core and every other block as
-schematic, without mismatch. Phase margin and
-DC gain come from the loop bench at G = 1 (code 0) and G = 2 (code 3), the
-offset from the offset bench at IN 0.4 V, the function error is the worst
-over IN 0.2, 0.4 and 0.6 V at every gain code after a supply ramp, and the
-start-up time is counted from the end of a 1 us or 1 ms supply ramp (0 when
-the output is already within 1% of 0.8 V as the ramp ends).
+``runs/crossings.toml``) with every leaf extracted, without mismatch. Phase
+margin, unity-gain frequency and DC gain come from the loop bench at G = 1
+(code 0) and G = 2 (code 3), each the worst over IN 0.2, 0.4 and 0.6 V, the
+offset from the offset bench at IN 0.4 V, the function error is the worst over
+IN 0.2, 0.4 and 0.6 V at every gain code after a supply ramp, and the start-up
+time is counted from the end of a 1 us or 1 ms supply ramp (0 when the output
+is already within 1% of 0.8 V as the ramp ends).
 
 The inner Miller loop is judged at 100 pF, its worst load. Its phase margin
 comes from the inner bench at G = 1 with IN 0.4 V, and at G = 2 with IN 0.6 V
 without and with 100 uA drawn from OUT. Its ring comes from the damping bench,
 which steps 100 uA out of OUT at G = 2 with IN 0.6 V, and is given as the
 least ratio per cycle of the swings of N2 between successive peaks.
+
+The rest columns give the largest peak to peak of OUT over 2 us from 5 us
+after 15 pC is pushed into OUT, or after IN falls by 40 mV, at G = 1 and 1.25
+with 220 and 500 pF and IN at 0.2 and 0.4 V (rest bench).
 
 A miss is either mended in the circuit, with the case then kept as a project
 row in the sign-off configuration, or listed in the pending list with its

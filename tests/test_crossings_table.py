@@ -22,7 +22,7 @@ def cells(text, corner):
     """The figures of one crossing's row, in column order."""
     lines = text.splitlines()
     start = lines.index(f"   * - ``{corner}``")
-    return [line.removeprefix("     - ") for line in lines[start + 1:start + 15]]
+    return [line.removeprefix("     - ") for line in lines[start + 1:start + 17]]
 
 
 class CrossingsTable(unittest.TestCase):
@@ -34,10 +34,12 @@ class CrossingsTable(unittest.TestCase):
         self.assertIn("commit abc1234, 2000-01-01", text)
         self.assertEqual(cells(text, "ss_rchigh_m10_1v62"),
                          ["76.3", "69.3", "93.5", "90.9", "2.88", "125.5", "0.09", "0.045", "3.3", "0.0",
-                          "**12.8**", "**7.8**", "**2.5**", "**1.14**"])
-        self.assertEqual(cells(text, "ff_rclow_110_1v62")[10:], ["26.1", "24.1", "20.2", "**2.06**"])
-        self.assertEqual(cells(text, "ff_rclow_110_1v62")[1], "**45.6**")
-        self.assertIn("PM, G = 1, 500 pF: worst 45.6 deg at ff_rclow_110_1v62, missed", done.stdout)
+                          "**12.8**", "**7.8**", "**2.5**", "**1.14**", "0.21", "0.00"])
+        self.assertEqual(cells(text, "ff_rclow_110_1v62")[10:], ["26.1", "24.1", "20.2", "**2.06**", "**56.00**",
+                                                                 "**48.50**"])
+        self.assertEqual(cells(text, "ff_rclow_110_1v62")[1], "**44.2**")
+        self.assertIn("PM, G = 1, 500 pF: worst 44.2 deg at ff_rclow_110_1v62, missed", done.stdout)
+        self.assertIn("Rest after 15 pC: worst 56.00 mV at ff_rclow_110_1v62, missed (0.6 mV max)", done.stdout)
         self.assertIn("UGF, G = 1, 500 pF: worst 2.88 MHz at ss_rchigh_m10_1v62, met", done.stdout)
         self.assertIn("Inner PM, G = 2, 100 pF: worst 7.8 deg at ss_rchigh_m10_1v62, missed (20 deg min)", done.stdout)
         self.assertIn("Ring peak ratio, G = 2, 100 pF: worst 1.14 per cycle at ss_rchigh_m10_1v62, missed", done.stdout)
@@ -62,6 +64,12 @@ class CrossingsTable(unittest.TestCase):
         self.assertNotEqual(done.returncode, 0)
         self.assertIn("Ring peak ratio, G = 2, 100 pF (per cycle) at ff_rclow_110_1v62", done.stderr)
         self.assertEqual(cells(text, "ff_rclow_110_1v62")[13], "**no value**")
+
+    def test_missing_rest_fails(self):
+        done, text = self.without("rest_step,ss_rchigh")
+        self.assertNotEqual(done.returncode, 0)
+        self.assertIn("Rest after a 40 mV fall (mV) at ss_rchigh_m10_1v62", done.stderr)
+        self.assertEqual(cells(text, "ss_rchigh_m10_1v62")[15], "**no value**")
 
 if __name__ == "__main__":
     unittest.main()

@@ -118,6 +118,31 @@ class Recovery(unittest.TestCase):
         self.assertLess(self.tail[4], 0.001)
 
 
+class Rest(unittest.TestCase):
+
+    def setUp(self):
+        _, self.log = run_ngspice("rest_events.sp")
+        self.peaks = printed(self.log, "pp_mv")
+
+    def test_one_value_per_event(self):
+        self.assertEqual(len(self.peaks), 3, self.log)
+
+    def test_decayed_ring(self):
+        ring = [0.03 * math.exp(-t * 1e-9 / 1e-6) * math.cos(2 * math.pi * 5e6 * t * 1e-9) for t in range(5000, 7001)]
+        self.assertAlmostEqual(self.peaks[0], 1000 * (max(ring) - min(ring)), delta=0.005)
+
+    def test_lasting_cycle(self):
+        self.assertAlmostEqual(self.peaks[1], 56.0, delta=0.05)
+
+    def test_blip_before_the_window_is_left_out(self):
+        self.assertLess(self.peaks[2], 0.001)
+
+    def test_run_short_of_the_window_fails(self):
+        figures, log = run_ngspice("rest_short.sp")
+        self.assertNotIn("pp_mv", figures)
+        self.assertRegex(log, r"Error: the run ends at 6E-06 s")
+
+
 class Margin(unittest.TestCase):
 
     def test_band_pass_takes_the_falling_crossing(self):
