@@ -181,13 +181,16 @@ GROUPS = [
           for gain, name in (("1", "g1"), ("1.25", "g1p25"), ("1.5", "g1p5"), ("2", "g2"))],
         Figure("Output error after a supply ramp", "IN 0.2, 0.4 and 0.6 V at every gain code, typ the worst",
                "riba", "function", "%", typical="highest"),
-        Figure("Open-loop DC gain", "G = 1, IN 0.4 V, 500 pF", "riba", "dc_gain", "dB", where={"cload": "500p"}),
+        Figure("Open-loop DC gain", "G = 1, IN 0.2, 0.4 and 0.6 V, 500 pF, typ the lowest", "riba", "dc_gain", "dB",
+               where={"cload": "500p"}, typical="lowest"),
         Figure("Open-loop DC gain", "G = 1 and 2, IN 0.2 and 0.6 V, typ the lowest",
                "riba", "dc_gain_range", "dB", typical="lowest"),
     ]),
     ("Loop", [
-        Figure("Unity-gain frequency", "G = 1, 500 pF", "riba", "unity_gain_freq", "MHz", where={"cload": "500p"}),
-        *[Figure("Phase margin", f"G = 1, {load[:-1]} pF", "riba", "phase_margin", "deg", where={"cload": load})
+        Figure("Unity-gain frequency", "G = 1, IN 0.2, 0.4 and 0.6 V, 500 pF, typ the lowest", "riba",
+               "unity_gain_freq", "MHz", where={"cload": "500p"}, typical="lowest"),
+        *[Figure("Phase margin", f"G = 1, IN 0.2, 0.4 and 0.6 V, {load[:-1]} pF, typ the lowest", "riba",
+                 "phase_margin", "deg", where={"cload": load}, typical="lowest")
           for load in ("100p", "220p", "500p")],
         Figure("Phase margin, core configuration", "G = 1, 100, 220 and 500 pF, typ the lowest",
                "riba_core", "phase_margin_core", "deg", typical="lowest"),
@@ -215,6 +218,10 @@ GROUPS = [
           for load in ("100p", "500p")],
         Figure("Ringing of a 40 mV input step, 5% band", "every gain code, 100, 220 and 500 pF, typ the longest",
                "riba", "ringing", "us", typical="highest"),
+        Figure("OUT peak to peak 5 to 7 us after 15 pC is pushed into OUT", "G = 1, IN 0.2 and 0.4 V, 500 pF, "
+               "typ the larger", "riba", "rest_charge", "mV", typical="highest"),
+        Figure("OUT peak to peak 5 to 7 us after IN falls by 40 mV", "G = 1, to IN 0.2 and 0.4 V, 500 pF, "
+               "typ the larger", "riba", "rest_step", "mV", typical="highest"),
         Figure("Recovery from a 100 uA load step to 1% of 0.8 V",
                "sourced and sunk, G = 2, 100, 220 and 500 pF, 0 if OUT stays in the band, typ the longest",
                "riba", "load_settling", "us", typical="highest"),
