@@ -1,22 +1,22 @@
 `timescale 1ps/1ps
 
 // defaults, shared by the testbenches: the model testbench's figures at tt with 500 pF
-`define RIBA_A0 5.97e5
-`define RIBA_FP1_HZ 5.77
+`define RIBA_A0 5.08e5
+`define RIBA_FP1_HZ 6.78
 `define RIBA_FF_HZ 8.05e6
 `define RIBA_FN_HZ 7.44e6
-`define RIBA_ZETA 2.51
+`define RIBA_ZETA 2.50
 `define RIBA_FZ1_HZ 33.6e6
-`define RIBA_FZ2_HZ 1.48e6
+`define RIBA_FZ2_HZ 1.49e6
 `define RIBA_SLEW_UP_V_PER_US 2.87
 `define RIBA_SLEW_DOWN_V_PER_US 2.88
 `define RIBA_OFFSET_V -0.10e-3
 `define RIBA_R_UNIT_OHM 1.11e3
 `define RIBA_R_SWITCH_OHM 275.0
-`define RIBA_C_LEAD_F 4.10e-12
-`define RIBA_C_FB_F 1.35e-12
-`define RIBA_ENABLE_DELAY_US 1.94
-`define RIBA_SUPPLY_DELAY_US 1.89
+`define RIBA_C_LEAD_F 4.29e-12
+`define RIBA_C_FB_F 1.38e-12
+`define RIBA_ENABLE_DELAY_US 2.26
+`define RIBA_SUPPLY_DELAY_US 2.15
 `define RIBA_VDD_ON_V 1.55
 `define RIBA_STEP_PS 500.0
 

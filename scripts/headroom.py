@@ -24,6 +24,8 @@ NOT_JUDGED = [
     ("bias", r"ms[345]", "start-up injector, off once the bias runs"),
     ("bias", r"mhd", "output-hold sense, holds HOLD low in triode once the bias runs"),
     ("stage2", r"mh", "output hold, off once the bias runs"),
+    ("stage2", r"mc", "N2 clamp, off at rest"),
+    ("stage2", r"mch", "N2 clamp's pull-off, off once the bias runs"),
 ]
 
 
