@@ -9,7 +9,8 @@ specification. Findings V1 to V8 and W1 to W7 came from the review of the first
 cut and of the revised plan, which measured the first cut and tried each lever
 with ideal elements. Findings X1 to X6 and Y1 to Y5 came from the
 review of the window over the specification's ranges, and findings Z1 to Z4
-and Q1 to Q5 from the review of the inner loop at light load. Rows named
+and Q1 to Q5 from the review of the inner loop at light load, and U1 from a
+run of the landed design. Rows named
 ``spec:NAME`` are rows of ``signoff/riba.toml`` and its locked limits.
 
 .. list-table::
@@ -408,3 +409,9 @@ and Q1 to Q5 from the review of the inner loop at light load. Rows named
      - ``riba_amp`` carries 10 fF on N1 and 8 fF on N2 from the floorplan in
        the layout notes, and the inner bench carries the same.
      - every row of signoff/riba.toml; a test of the two netlists
+   * - U1
+     - 15 pC pushed into OUT at G = 1, 500 pF and IN 0.2 V left a 5 MHz
+       cycle at ss_rclow_110_1v62.
+     - serious
+     - XMC clamps N2 0.1 V below its rest, so M13 never stays off.
+     - spec:rest_charge, rest_step; make rest-mismatch

@@ -122,8 +122,9 @@ The fix keeps Ra as a resistor and Cm2 at 9.9 pF, so the zero lies near
 are 150/0.5 instead of 300/1, which lowers the capacitance on NB, and M10 is
 20/1, which lowers the capacitance on N2. Every 400 mV step, 100 uA load step
 and rising 40 mV step settles at every corner and load (CI run, see the
-README). Smaller disturbances that drive N2 towards VSS at G = 1 do not, see
-the README.
+README). Smaller disturbances that drive N2 towards VSS at G = 1 started a
+cycle of their own, which the N2 clamp now ends (section Cycle after a small
+disturbance at G = 1).
 
 Inner-loop margin
 -----------------
@@ -786,18 +787,22 @@ blocks.
 With attempt 3 the model's loop gain lies within 1 dB and 2 degrees of the
 transistors' up to 5 MHz at tt, at 100 and 500 pF and at G = 1, 1.25 and 2,
 and its unity-gain frequency reads within 5.2% at the three corners. At G = 2
-the settling agrees within 6.8% at every point (``make model-sweep`` on
-77213fe, the model settling sweep). At G = 1.25 the transistors settle
-in 0.17 to 0.46 us, where 10% is 17 to 46 ns, and two effects of that size
-remain. A 4 mV step at tt settles 15 ns later in the transistors than the step
+the settling agrees within 7.0% at every point (``make model-sweep`` on
+da695ef, the model settling sweep). At G = 1.25 the transistors settle in
+0.21 to 0.38 us, where 10% is 21 to 38 ns, and effects of that size remain.
+A 4 mV step at tt settles 15 ns later in the transistors than the step
 response computed from their own loop gain, which no block run shows. A
-falling 400 mV step drives N2 to about 0.15 V, the second stage saturates
-with M11 off, and its recovery rings at about 7 MHz through the band (ss_cold
-at 500 pF, 0.458 us down against 0.382 us up). An overshoot near the band's
-edge also moves a figure by up to a quarter when it crosses the band in one
-and not the other, which read +25% at ff_hot and 100 pF in the run of
-a4be35e and +3.6% in that of 77213fe. The G = 1.25 points are listed as
-pending.
+falling 400 mV step drives N2 onto its clamp (section Cycle after a small
+disturbance at G = 1), and the second stage's recovery from there, which the
+model leaves out, is now quicker than the rise: at ss_cold and 500 pF the
+transistors settle in 0.280 us down against 0.381 us up, where the recovery
+from a saturated second stage took 0.458 us before the clamp. The model reads
+-17.0 to +24.5% at G = 1.25, five of the twelve points beyond 10%, slower than
+the transistors on the falling steps at tt and 100 pF and at ss_cold and
+faster at tt and 500 pF. An overshoot near the band's edge also moves a figure
+by up to a quarter when it crosses the band in one and not the other, which
+read +25% at ff_hot and 100 pF in the run of a4be35e and +3.6% in that of
+77213fe. The G = 1.25 points are listed as pending.
 
 Resistor models of the drawn widths
 -----------------------------------
@@ -864,3 +869,98 @@ independent of the wiring, and is the way to close the row. It moves both
 loops and was not attempted here. The row inner_margin_high_supply is listed
 as pending, and the other inner rows are met (21.7 degrees
 at worst at the five corners, ring 2.87 per cycle).
+
+Cycle after a small disturbance at G = 1
+----------------------------------------
+
+A push of 15 pC into OUT (300 uA for 50 ns), or a fall of IN by 40 mV in
+10 ns, at G = 1 and 500 pF with IN at 0.2 V left the loop in a cycle near
+5 MHz with OUT 56 mV peak to peak at ss_rclow_110_1v62 (rest bench on
+926d74f). tt, ss and ff with low passives at -10 C and 1.62 V did the same
+at IN 0.2 and 0.4 V (48 to 64 mV), and at ss_rclow_110_1v62 the cycle followed 23 of 40
+mismatch runs (the runs of ``make rest-mismatch`` on the design of
+926d74f). The small-signal margins
+there are met, and neither the 400 mV steps, which span 0.2 to 0.6 V, nor the
+rising 40 mV steps started it. Every failing case had low passives, which put
+the outer loop at the top of its window, and G = 1 or 1.25.
+
+The inner nodes show the cause. The push lifts OUT by about 10 mV, and the
+loop answers at full swing: N1 rises, N2 falls to about 0.05 V, M11 turns off,
+NG rises towards VDD and M13 cuts off, so OUT is pulled down by M14 alone. N2
+must then climb back through the threshold of M11 before M13 conducts again,
+and the recovery through the class-AB crossover overshoots into the opposite
+swing. In the cycle N2 swings from 0.1 to 0.85 V, NG from 0.6 to 1.25 V, NA up
+to the supply, and the supply current from 0.36 to 1.10 mA.
+
+Ideal levers were tried first on scratch copies of the rest bench at
+ss_rclow_110_1v62 with IN at 0.2 V and the 15 pC push:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lever (ideal)
+     - OUT peak to peak (mV)
+   * - None
+     - 56.0
+   * - Clamp of N2 at 0.45, 0.55 or 0.62 V (10 mS), N2 at rest 0.68 V
+     - 0
+   * - Sink of 2, 4 or 8 uA from NG, a floor under M12 and M13
+     - 51.6, 47.6, 0
+   * - Clamp of NA 20 mV below VDD
+     - 83.8
+   * - Clamp of N1 at 0.8 V, 50 mV above its rest
+     - 0
+
+The clamp of N1 also caps the pull-down of M14 and with it every falling slew,
+and the sink on NG takes its current out of M11 and so out of gm3, which the
+outer margin at the top of the window needs. The clamp of N2 acts at the
+cause, and its level was mapped over the failing cases (ss_rclow_110_1v62, and
+tt, ss and ff with low passives, -10 C and 1.62 V, at IN 0.2 and 0.4 V). A
+hard clamp from 0.15 to 0.35 V below N2's rest cured every case, and a soft
+one of 0.3 mS from 0.3 V below cured the three that were tried, with peaks of
+43 to 63 uA. A fixed level did not: at 0.25 V the cases at ss with low
+passives and -10 C, where N2 rests at 0.72 and 0.74 V, kept 38.6 and 40.6 mV.
+The clamp therefore has to follow the gate voltage of M11.
+
+The transistor attempts, on the same cases and on ss_cold and ff_hot:
+
+1. An lvt NMOS from VDD with its gate on VBN, which lies within 65 mV of N2's
+   rest at every locked corner. At 4/0.15 it cured ss_rclow_110_1v62 and ff
+   with low passives, but ss and tt with low passives at -10 C kept 52 to
+   63 mV, because the lvt threshold at -10 C put the clamp near 0.2 V.
+2. An NMOS follower from VDD whose gate sits on a stack of two diodes, one of
+   M11's length at a low density under one of the follower's type, fed from
+   VBP. It cured every case, but with the follower's replica at 0.5/0.15 the
+   narrow finger read a higher threshold than the wider follower, which then
+   passed 1 to 19 uA at rest. M9 must sink that current, so the quiescent
+   currents of M14 and M15, which follow M9's, moved with it.
+3. The same stack with the follower and its replica from one unit finger
+   (1/0.5, lvt or not) and the M11-length diode at 8/0.5 to 16/0.5. One to
+   four fingers of the follower cured every case and passed 0.02 to 0.86 uA
+   at rest, the most with three fingers and an 8/0.5 diode at ff_hot. With two fingers the inner margin at ff with high passives, -10 C
+   and 1.98 V read 19.5 degrees and with one 19.6 (19.8 before), from the
+   capacitance that the follower and its buses add to N2, so one finger was
+   taken.
+
+The clamp is XMC in the second stage, one 1/0.5 lvt finger from VDD into N2.
+Its gate VC sits on XMRC (the same finger) over XMR (12/0.5, M11's length at
+about a tenth of its density), fed with 1.1 to 1.8 uA by XMRP from VBP, so XMC
+starts to conduct about 0.1 V below N2's rest (0.09 to 0.17 V at the locked
+corners). It passes 0.05 to 0.2 uA at rest and 31 to 76 uA at its peak after
+the push, and N2 now falls no lower than 0.14 to 0.20 V. XMCH holds VC low
+while HOLD keeps N2 low, since XMC would otherwise fight XMH. With EN low, VBP
+sits at VDD and XMRP is off.
+
+After the push at ss_rclow_110_1v62 N2 now falls to 0.20 V, NG still rises to
+1.24 V for about 50 ns, and OUT rings near 5 MHz and is back within 0.6 mV
+0.54 us after the push. The rest rows read 0 mV at the five corners (CI of
+7996f0a), 0.0001 mV at worst over the 24 crossings at G = 1 and 1.25 with 220
+and 500 pF (``make crossings`` on 7996f0a), and 0 mV on all 40 mismatch runs
+at ss_rclow_110_1v62 (``make rest-mismatch`` on 7996f0a). The clamp costs
+0.2 degrees of inner margin at the 1.98 V crossings, which were already under
+the project's 20 (19.6 degrees at ff_rchigh_m10_1v62 in the CI of 7996f0a
+against 19.8 before, and 19.1 against 19.3 at ss with high passives, -10 C and
+1.98 V), and its reference adds about 1.4 uA to the supply current, which
+reads 480 uA at tt. The phase margin at the top of the window with IN at
+0.2 V reads 50.6 degrees, as before.
+

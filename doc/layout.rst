@@ -23,8 +23,8 @@ common-centroid and interdigitated orders, tap rings, trunks) are in
      - 89,815
      - ``signoff/riba_core.toml``
    * - riba_stage2
-     - 35.0 x 48.0
-     - 1,682
+     - 50.1 x 57.6
+     - 2,890
      - ``signoff/riba_stage2.toml``
    * - riba_output
      - 42.1 x 82.3
@@ -43,7 +43,7 @@ common-centroid and interdigitated orders, tap rings, trunks) are in
      - 2,809
      - ``signoff/riba_decode.toml``
 
-The areas are those that the CI run of 0fb3448 prints for each block's
+The areas are those that the CI run of 7996f0a prints for each block's
 configuration.
 
 Matching
@@ -68,6 +68,13 @@ and cost 5 degrees of outer margin, and 4.5 um fingers put M15 at 30 uA (the
 design failures, section Inner loop at light load). The three blocks sit side
 by side in the floorplan below, so their gates lie within about 100 um of
 each other.
+
+The N2 clamp of the second stage sits in the same NMOS row as M9. XMC and its
+replica XMRC are one lvt unit finger (1/0.5), and the script stops with an
+error if they are given different fingers, because the clamp's level rests on
+their equal gate voltage. XMR is three fingers of M11's length (4/0.5). The
+clamp sits about 0.1 V below N2's rest, far beyond the few millivolts that a
+mismatch between XMR and M11 moves it, so the two are not drawn together.
 
 Bias
 ----
@@ -95,8 +102,9 @@ gates of the cascodes M5 and M6, and its capacitance takes inner-loop margin
 IN 0.6 V, 100 uA drawn and 100 pF), because the current buffer's gain at the
 inner crossing rises as the cascode gates are held more firmly. The first
 drawing put 50 fF on VBNC and read 18.3 degrees there. This one puts 31 fF on
-it and reads 19.8 degrees in the CI of 0fb3448 (design failures, section Inner margin with the
-drawn bias). The join of VBNC to the core must stay as short when the top cell
+it and read 19.8 degrees in the CI of 0fb3448, and 19.6 with the N2 clamp in
+the CI of 7996f0a (design failures, sections Inner margin with the drawn bias
+and Cycle after a small disturbance at G = 1). The join of VBNC to the core must stay as short when the top cell
 is drawn.
 
 XR1, XR2, XRH and XRD stand upright in one orientation with their top heads
@@ -107,8 +115,8 @@ top next to the NMOS. The schematic names the models of the drawn widths
 VBND adds to XCD's 1 pF. About 45 fF of it is Magic's edge capacitance
 between XCD's own plates, which the kit's MIM model (an area term only) does
 not have. With the extracted bias and every other block as schematic, the
-output settles 1.96 to 4.38 us after a 1 us supply ramp (the locked row,
-CI of 0fb3448), against the limit of 20 us.
+output settles 1.95 to 4.24 us after a 1 us supply ramp (the locked row,
+CI of 7996f0a), against the limit of 20 us.
 
 Decoder
 -------
@@ -199,9 +207,9 @@ capacitor. With the drawn divider, the gain error at G = 2 reads -0.191 to
 +0.161% (mean and 3 sigma of 30 samples at tt) against -0.143 to +0.112% for
 the schematic divider, and 300 samples at tt (``signoff sim`` on commit
 3e54009) give a sigma of 0.0431% against 0.0416%, so the difference at 30
-samples is mostly sampling. The locked row has no list of corners, so signoff
-runs it at tt only. ``signoff sim`` at the other four corners on the same
-commit reads -0.191 to +0.177% at worst.
+samples is mostly sampling. The locked row runs at the five corners, where
+the CI run of 7996f0a reads -0.109% (ss_rclow_110_1v62) to +0.149% (ff_hot)
+as the mean less and plus 3 sigma of 30 samples.
 
 Sensitive nets
 --------------
@@ -209,7 +217,7 @@ Sensitive nets
 The inner Miller loop at 100 pF loses several degrees for every 0.1 pF on N2
 or NA, so these nets are kept short. The figures below are the summed
 capacitors of each block's extracted netlist (``signoff extract`` on commit
-91079a3).
+91079a3, and on e0c0442 for the second stage).
 
 .. list-table::
    :header-rows: 1
@@ -233,9 +241,10 @@ capacitors of each block's extracted netlist (``signoff extract`` on commit
      - Cm2's top-plate bar and its trunk
    * - N2
      - riba_stage2
-     - 8
-     - 6 to VDD and VBP
-     - the drains of M9, M10, XMH and XMD, on the bus nearest the trunk
+     - 9
+     - 7 to VDD and VBP, 2 to VC and VR
+     - the drains of M9, M10, XMH, XMD and the clamp XMC, on the bus nearest
+       the trunk
    * - N2
      - riba_output
      - 3
@@ -272,7 +281,7 @@ trunks::
     |  rows of the first stage,      +------------+
     |  Cm1 and Cm2 arrays   trunks   | riba_      |
     |  193.7 x 463.5        N1, N2 --| stage2     |
-    |                                | 35 x 48    |
+    |                                | 50 x 58    |
     +--------------------------------+------------+
 
 N1 runs from the core's trunk to M9's gate (about 60 um) and on to M14's gate

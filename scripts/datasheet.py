@@ -25,7 +25,7 @@ SWEEP_HEADER = ["Corner", "Step", "Model (us)", "Transistors (us)", "Error (%)",
 # the drawn blocks, each with its picture and what it holds
 LAYOUTS = {
     "riba_core": "the core: the first stage with Cm1, the gma path and Cm2",
-    "riba_stage2": "the second stage",
+    "riba_stage2": "the second stage with the N2 clamp",
     "riba_output": "the output stage",
     "riba_bias": "the bias: the beta multiplier, start-up, hold and power-down",
     "riba_decode": "the gain decoder and the enable inverter",
@@ -411,8 +411,9 @@ def read_sweep(page):
     rows = []
     for row in tables[0][1:]:
         try:
-            rows.append((row[0], row[1], float(row[2]), float(row[3])))
-        except (ValueError, IndexError):
+            within = {"yes": True, "no": False}[row[5]]
+            rows.append((row[0], row[1], float(row[2]), float(row[3]), float(row[4]), within))
+        except (ValueError, IndexError, KeyError):
             raise DatasheetError(f"{page}: the row {row} holds no model and transistor figures") from None
     return commit[1], rows
 
@@ -702,21 +703,25 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
         rows.append([corner, *[number(figures[key]) for key in MODEL_KEYS[:3]], number(figures["error_pct"], 1)])
     text += [list_table(["Corner", "Icarus (MHz)", "Verilator (MHz)", "Transistors (MHz)", "Error (%)"], rows), ""]
 
+    # the sweep page's own errors and verdicts, taken before its figures were rounded
     commit, points = sweep
     ratios = {step: [] for step in ("G = 2", "G = 1.25")}
-    for _, step, model, transistors in points:
-        ratios[step.split(",")[0]].append(100 * (model / transistors - 1))
+    beyond = {step: 0 for step in ratios}
+    for _, step, _, _, error, within in points:
+        gain = step.split(",")[0]
+        ratios[gain].append(error)
+        beyond[gain] += not within
     two, one = ratios["G = 2"], ratios["G = 1.25"]
     text += [wrap(f"The model's settling sweep (make model-sweep on commit {commit}) covers every gain code and "
                   "loads of 100 to 500 pF at tt, ss_cold and ff_hot. Beside the transistor settle testbench, the "
                   f"model's settling time differs from the transistors' by {min(two):+.0f}% to {max(two):+.0f}% at "
                   f"G = 2 and by {min(one):+.0f}% to {max(one):+.0f}% at G = 1.25, where "
-                  f"{sum(abs(ratio) > 10 for ratio in one)} of the {len(one)} points lie beyond 10%. At G = 1.25 the "
-                  "model leaves out the second stage's saturation on a falling step and the ring of its recovery."),
+                  f"{beyond['G = 1.25']} of the {len(one)} points lie beyond 10%. At G = 1.25 the "
+                  "model leaves out the second stage's recovery from N2's clamp on a falling step."),
              ""]
     text += [list_table(["Corner", "Step", "Model (us)", "Transistors (us)"],
                         [[corner, step, f"{model:.3f}", f"{transistors:.3f}"]
-                         for corner, step, model, transistors in points]), ""]
+                         for corner, step, model, transistors, _, _ in points]), ""]
     output.write_text("\n".join(text))
 
 

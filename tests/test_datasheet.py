@@ -120,6 +120,17 @@ class Table(unittest.TestCase):
             with self.assertRaisesRegex(DatasheetError, "not one with its statistic"):
                 datasheet.read_offset_long(path)
 
+    def test_sweep_verdicts_come_from_the_page(self):
+        commit, points = datasheet.read_sweep(ROOT / "doc" / "model_sweep.rst")
+        self.assertRegex(commit, r"^[0-9a-f]{7}")
+        self.assertEqual(len(points), 24)
+        self.assertTrue(all(len(point) == 6 for point in points))
+        with tempfile.TemporaryDirectory() as folder:
+            page = Path(folder, "model_sweep.rst")
+            page.write_text((ROOT / "doc" / "model_sweep.rst").read_text().replace("     - yes\n", "     - maybe\n", 1))
+            with self.assertRaisesRegex(DatasheetError, "holds no model and transistor figures"):
+                datasheet.read_sweep(page)
+
     def test_layout_section_names_every_drawn_block(self):
         self.assertEqual(list(datasheet.LAYOUTS), datasheet.drawn_cells(ROOT / "signoff" / "riba.toml"))
 

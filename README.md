@@ -20,7 +20,7 @@ the bias has risen, so that OUT comes up without a spike on the shared line.
 ```
             +------------------------------ riba_amp -------------------------------+
  IN --1k--> | INP  riba_core*             N1   riba_stage2*  N2      riba_output*   |--+--> OUT
-            | INN  PMOS folded cascode ----+---> M9 CS  ------+----> M11 M12 M13    |  |   100-500 pF
+            | INN  PMOS folded cascode ----+---> M9 CS, clamp +----> M11 M12 M13    |  |   100-500 pF
             |      gmb = cascode M6        |   gma M15, Ra -- Cm2 (NA to N2)        |  |   || 20 kOhm
             |      Cm1 from OUT to NB      +--------------------------> M14 ff      |  |
             |  riba_bias*: beta multiplier, start-up -> VBP VBPC VBNC VBN, HOLD    |  |
@@ -57,49 +57,53 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `.ci/run` on a clean clone of commit 0fb3448 with an empty HOME
+corners, from `.ci/run` on a clean clone of commit 7996f0a with an empty HOME
 on 2026-12-26. It caught the three planted faults of `signoff/riba.toml` and
-the one of the core, passed its 85 tests and took 22.0 minutes on 8 cores
-(128.1 minutes of user CPU time). Every testbench runs all six leaves
-extracted with their capacitance. Seven configurations ended in SIGNOFF PASS.
-`signoff/riba.toml` ended in SIGNOFF OPEN on one project row listed in
-`signoff/pending`, the inner-loop margin of 19.8 degrees at ff with high
-passives, -10 C and 1.98 V against 20.
+the one of the core, passed its 91 tests and took 27.5 minutes on 8 cores,
+with `make crossings` running beside it (150.5 minutes of user CPU time).
+Every testbench runs all six leaves extracted with their capacitance. Seven
+configurations ended in SIGNOFF PASS. `signoff/riba.toml` ended in SIGNOFF
+OPEN on one project row listed in `signoff/pending`, the inner-loop margin of
+19.6 degrees at ff with high passives, -10 C and 1.98 V against 20.
 
 | Figure | Limit | Worst | Corner | Status |
 | --- | --- | --- | --- | --- |
 | Input offset sigma, 30 samples | 1.5 mV max | 1.060 mV | ss_cold | met |
-| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.140% | ff_hot, G = 2 | met |
-| Open-loop DC gain, 20 kOhm | 85 dB min | 108 dB | ss_rclow_110_1v62 | met |
-| Unity-gain frequency, 500 pF | 2.5 MHz min | 2.59 MHz | ff_rchigh_m10_1v62 | met |
-| Phase margin, G = 1, 100 to 500 pF | 50 deg min | 53.6 deg | ss_rclow_110_1v62, 500 pF | met |
+| Gain error 3 sigma, G = 1 to 2 | 0.4% max | 0.114% | ff_hot, G = 2 | met |
+| Open-loop DC gain, 20 kOhm, IN 0.2 to 0.6 V | 85 dB min | 100.6 dB | ff_hot, IN 0.2 V | met |
+| Unity-gain frequency, 500 pF, IN 0.2 to 0.6 V | 2.5 MHz min | 2.55 MHz | ff_rchigh_m10_1v62, IN 0.6 V | met |
+| Phase margin, G = 1, 100 to 500 pF, IN 0.2 to 0.6 V | 50 deg min | 50.6 deg | ss_rclow_110_1v62, 500 pF, IN 0.2 V | met |
 | 1% settling, 400 mV step, G = 2, 500 pF | 2 us max | 0.77 us | ff_rchigh_m10_1v62 | met |
-| Supply current, G = 2, OUT 0.8 V | 500 uA max | 479 uA | tt | met |
+| Supply current, G = 2, OUT 0.8 V | 500 uA max | 480 uA | tt | met |
 | PSRR at 100 kHz (stretch) | 40 dB min | 49.9 dB | ss_rclow_110_1v62 | met |
 | Model unity-gain frequency against the transistors | within 15% | -6.0% | ss_rclow_110_1v62 | met |
 
-At ss_cold, 200 offset samples (`make offset-sigma` on 0fb3448) give a sigma
+At ss_cold, 200 offset samples (`make offset-sigma` on 7996f0a) give a sigma
 of 0.973 mV, so the 30 samples' 1.060 mV is their spread. The inner Miller
-loop keeps 21.7 degrees or more at the five corners, at G = 1 and 2 and with
-100 uA drawn from OUT, against the project's 20, and 19.8 degrees at
+loop keeps 21.6 degrees or more at the five corners, at G = 1 and 2 and with
+100 uA drawn from OUT, against the project's 20, and 19.6 degrees at
 ff_rchigh_m10_1v62 with 1.98 V, where the capacitance of the drawn bias on
-VBNC took 1.4 degrees (design failures, section Inner margin with the drawn
-bias). After a 100 uA load step at 100 pF the ring on N2 falls by 2.87 or more
-per cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and
-the rising 40 mV steps, each simulated with a 0.5 ns maximum step, settle at
-every corner and load. A push of 15 pC into OUT or a 40 mV fall of IN at G = 1,
-500 pF and IN 0.2 V leaves the loop in a 5 MHz cycle of 56 mV at
-ss_rclow_110_1v62 (the rest rows, listed in `signoff/pending`). At the crossings of `signoff/riba_crossings.toml` the same
-run reads 2.73 MHz at least, 55.6 degrees at least and a function error of
-0.329% at most. Over the 24 crossings of the ranges (`make crossings` on
-77213fe, whose circuits and layouts are those of 0fb3448, see Crossings) every
-specification row is met, with 53.6 degrees and 2.59 MHz at the ends of the
-window, and the inner margin with 100 uA drawn falls under the project's 20
-degrees at three crossings with 1.98 V (19.3 at worst). The model settles
-within 6.8% of the transistors at G = 2 at every compared point, and misses
-10% at five of the twelve G = 1.25 points (`make model-sweep` on 77213fe,
-section Model settling sweep). The misses are listed in `signoff/pending` with
-their best figures, with the trades recorded in the design failures.
+VBNC took 1.4 degrees and the N2 clamp 0.2 (design failures, sections Inner
+margin with the drawn bias and Cycle after a small disturbance at G = 1).
+After a 100 uA load step at 100 pF the ring on N2 falls by 2.88 or more per
+cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and the
+rising 40 mV steps, each simulated with a 0.5 ns maximum step, settle at every
+corner and load. After 15 pC pushed into OUT, or a 40 mV fall of IN, at G = 1
+and 500 pF with IN at 0.2 or 0.4 V, OUT is back at rest within 5 us at every
+corner, where it read 0 mV peak to peak over the rest bench's window, and on
+ten mismatch samples at ss_rclow_110_1v62 (`make rest-mismatch` on 7996f0a).
+The N2 clamp of the second stage keeps M13 from staying off there. At the
+crossings of `signoff/riba_crossings.toml` the same run reads 2.71 MHz at
+least, 52.8 degrees at least and a function error of 0.329% at most. Over the
+24 crossings of the ranges (`make crossings` on 7996f0a, see Crossings) every
+specification row and the rest rows at G = 1 and 1.25 with 220 and 500 pF are
+met, with 50.6 degrees and 2.55 MHz at the ends of the window, and the inner
+margin with 100 uA drawn falls under the project's 20 degrees at three
+crossings with 1.98 V (19.1 at worst). The model settles within 7.0% of the
+transistors at G = 2 at every compared point, and misses 10% at five of the
+twelve G = 1.25 points (`make model-sweep` on da695ef, section Model settling
+sweep). The misses are listed in `signoff/pending` with their best figures,
+with the trades recorded in the design failures.
 
 ## Layout
 
@@ -111,12 +115,13 @@ and the load mirror as common-centroid pairs of rows, the cascodes
 interdigitated, Cm1 and Cm2 as arrays of six equal MIM units, Ra below the
 sinks, and guard rings on every well and on the substrate. The output stage
 draws M12 and M13 from one unit finger, interdigitated between two dummies,
-and M9, M14 and M15 share one finger length and orientation. The bias holds
-XMA among XMB1 to XMB4 in one common-centroid row and its PMOS mirrors from
-one unit finger. The divider interleaves its 30 units so that the two sections
-at each used tap share a centroid as nearly as the counts allow, with equal
-straps between neighbours and metal-3 and metal-4 tracks for the five jumps,
-sized so that every link reads within 0.12 ohm of a strap on its side.
+and M9, M14 and M15 share one finger length and orientation. The second stage
+draws the N2 clamp XMC and its replica XMRC from one unit finger. The bias
+holds XMA among XMB1 to XMB4 in one common-centroid row and its PMOS mirrors
+from one unit finger. The divider interleaves its 30 units so that the two
+sections at each used tap share a centroid as nearly as the counts allow, with
+equal straps between neighbours and metal-3 and metal-4 tracks for the five
+jumps, sized so that every link reads within 0.12 ohm of a strap on its side.
 The decoder is one row of gate pairs. Every port is labelled on metal 3 at the
 top of its trunk. Each block has a configuration of its own
 (`signoff/NAME.toml`) with DRC, LVS, extraction and its locked row with that
@@ -238,7 +243,8 @@ Runs outside CI, each of which writes a page under `doc/`:
 
 | Target | Page | What it runs |
 | --- | --- | --- |
-| `make crossings` | Crossings | loop, offset, function, start-up, inner loop and ring over the 24 crossings of the ranges |
+| `make crossings` | Crossings | loop, offset, function, start-up, inner loop, ring and rest over the 24 crossings of the ranges |
+| `make rest-mismatch` | none, printed and recorded in the design failures | the rest rows on ten mismatch samples at ss_rclow_110_1v62 |
 | `make offset-sigma` | none, printed and read by `make datasheet` | 200 offset samples at ss_cold with the drawn blocks extracted |
 | `make operating-points` | Operating points | the headroom of every device at every crossing, IN 0.2 and 0.6 V, G = 1 and 2 |
 | `make pole-zero` | Pole and zero map | both loops at tt, fitted, beside the DACRNM relations |
