@@ -1,4 +1,4 @@
-* riba small-step ringing, 40 mV at the input
+* riba small-step ringing, a rising 40 mV step at the input, IN 0.40 to 0.44 V
 .include ../circuits/riba.spice
 .include ../circuits/riba_amp.spice
 .param vdd=1.8 cload=500p gcode=0

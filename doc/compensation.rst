@@ -106,8 +106,8 @@ gates at 20 degrees at G = 1 with IN 0.4 V, at G = 2 with IN 0.6 V, and there
 with 100 uA drawn from OUT, at 100, 220 and 500 pF, and 45 degrees stays as a
 stretch row. The ring after a 100 uA load step is judged on N2 (damping
 bench), and the large-signal rows gate too: 400 mV steps at G = 1 and 2 and
-100 uA load steps at 100, 220 and 500 pF, and 40 mV steps at every gain code
-and load, each with a 0.5 ns maximum step.
+100 uA load steps at 100, 220 and 500 pF, and rising 40 mV steps (IN 0.40 to
+0.44 V) at every gain code and load, each with a 0.5 ns maximum step.
 
 The margins reached are given in the README. The attempts, and what each
 cost, are in the design failures (sections Inner-loop margin and Inner loop

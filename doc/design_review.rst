@@ -9,8 +9,8 @@ specification. Findings V1 to V8 and W1 to W7 came from the review of the first
 cut and of the revised plan, which measured the first cut and tried each lever
 with ideal elements. Findings X1 to X6 and Y1 to Y5 came from the
 review of the window over the specification's ranges, and findings Z1 to Z4
-and Q1 to Q5 from the review of the inner loop at light load, and U1 from a
-run of the landed design. Rows named
+and Q1 to Q5 from the review of the inner loop at light load, and U1 and U2
+from runs of the landed design. Rows named
 ``spec:NAME`` are rows of ``signoff/riba.toml`` and its locked limits.
 
 .. list-table::
@@ -106,8 +106,8 @@ run of the landed design. Rows named
        12 MHz.
      - blocking
      - The compensation was redesigned (see the design failures). A
-       closed-loop transient row was added, a 40 mV input step at every gain
-       code into 100, 220 and 500 pF, which must settle within 5% of the step
+       closed-loop transient row was added, a rising 40 mV input step (IN
+       0.40 to 0.44 V) at every gain code into 100, 220 and 500 pF, which must settle within 5% of the step
        in 2 us.
      - spec:ringing, spec:settling_light
    * - S2
@@ -415,3 +415,9 @@ run of the landed design. Rows named
      - serious
      - XMC clamps N2 0.1 V below its rest, so M13 never stays off.
      - spec:rest_charge, rest_step; make rest-mismatch
+   * - U2
+     - The ringing row steps IN up only; a falling 40 mV step at G = 1,
+       whose undershoot shares U1's cause, has no ring limit.
+     - minor
+     - Datasheet row and compensation note say rising, IN 0.40 to 0.44 V.
+     - spec:rest_step

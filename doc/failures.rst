@@ -378,6 +378,12 @@ Attempts, in design-time runs at tt and 500 pF unless noted:
 
 The stronger bias branches and HOLD's resistor cost about 20 uA at tt.
 
+HOLD ends the overshoot to the rail but leaves a peak. At ss_rclow_110_1v62
+and 500 pF OUT rises 8.72% above 0.8 V after a 1 us supply ramp and 8.86%
+after EN rises (datasheet rows of the CI of 7996f0a). The README and the
+datasheet had said that OUT comes up without a spike on the shared line; they
+now point to those rows.
+
 Phase margin at ff, 110 C and 1.62 V
 ------------------------------------
 
@@ -963,4 +969,11 @@ against 19.8 before, and 19.1 against 19.3 at ss with high passives, -10 C and
 1.98 V), and its reference adds about 1.4 uA to the supply current, which
 reads 480 uA at tt. The phase margin at the top of the window with IN at
 0.2 V reads 50.6 degrees, as before.
+
+The ringing row's bench steps IN up only, from 0.40 to 0.44 V, and no row
+judges how long a falling 40 mV step rings. At G = 1 a falling step drives N2
+towards VSS as the push does, so its undershoot has the cause above, and the
+rest_step row judges only that OUT is back at rest 5 us after it. The
+datasheet row and the compensation note had named a 40 mV step without its
+edge; they now say that it rises from 0.40 to 0.44 V.
 

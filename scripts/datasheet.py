@@ -216,7 +216,8 @@ GROUPS = [
         *[Figure("1% settling time, 400 mV output step", f"G = 1, IN 0.2 to 0.6 V, {load[:-1]} pF, rising and falling, "
                  "typ the slower", "riba", "settling_g1", "us", where={"cload": load}, typical="highest")
           for load in ("100p", "500p")],
-        Figure("Ringing of a 40 mV input step, 5% band", "every gain code, 100, 220 and 500 pF, typ the longest",
+        Figure("Ringing of a 40 mV input step, 5% band",
+               "rising, IN 0.40 to 0.44 V, every gain code, 100, 220 and 500 pF, typ the longest",
                "riba", "ringing", "us", typical="highest"),
         Figure("OUT peak to peak 5 to 7 us after 15 pC is pushed into OUT", "G = 1, IN 0.2 and 0.4 V, 500 pF, "
                "typ the larger", "riba", "rest_charge", "mV", typical="highest"),
@@ -600,8 +601,8 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
              "are switched into the feedback path."),
         "",
         wrap("With EN high, OUT follows G times IN. The second stage is held low from the start of a supply "
-             "ramp, or from EN rising, until about a microsecond after the bias has risen, so OUT comes "
-             "up without a spike on the shared line. With EN low, the bias is off and OUT is left on the "
+             "ramp, or from EN rising, until about a microsecond after the bias has risen, so that OUT comes "
+             "up with the peak given under Supply, start-up and enable. With EN low, the bias is off and OUT is left on the "
              "divider, which pulls it to VSS."),
         "",
         wrap("RIBA contains no logic, since G1, G0 and EN are static pins decoded by transistors, and no logic "

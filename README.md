@@ -15,7 +15,8 @@ places and joins the leaves, is not drawn yet.
 
 Ra on the gma path is a res_high_po resistor. HOLD keeps the second stage low
 from the start of a supply ramp or of EN until about a microsecond after
-the bias has risen, so that OUT comes up without a spike on the shared line.
+the bias has risen, so that OUT comes up with the peak given in the datasheet,
+section Supply, start-up and enable.
 
 ```
             +------------------------------ riba_amp -------------------------------+
@@ -87,8 +88,8 @@ VBNC took 1.4 degrees and the N2 clamp 0.2 (design failures, sections Inner
 margin with the drawn bias and Cycle after a small disturbance at G = 1).
 After a 100 uA load step at 100 pF the ring on N2 falls by 2.88 or more per
 cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and the
-rising 40 mV steps, each simulated with a 0.5 ns maximum step, settle at every
-corner and load. After 15 pC pushed into OUT, or a 40 mV fall of IN, at G = 1
+rising 40 mV steps (IN 0.40 to 0.44 V), each simulated with a 0.5 ns maximum
+step, settle at every corner and load. After 15 pC pushed into OUT, or a 40 mV fall of IN, at G = 1
 and 500 pF with IN at 0.2 or 0.4 V, OUT is back at rest within 5 us at every
 corner, where it read 0 mV peak to peak over the rest bench's window, and on
 ten mismatch samples at ss_rclow_110_1v62 (`make rest-mismatch` on 7996f0a).
