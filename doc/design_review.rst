@@ -107,8 +107,8 @@ from runs of the landed design. Rows named
      - blocking
      - The compensation was redesigned (see the design failures). A
        closed-loop transient row was added, a rising 40 mV input step (IN
-       0.40 to 0.44 V) at every gain code into 100, 220 and 500 pF, which must settle within 5% of the step
-       in 2 us.
+       0.40 to 0.44 V) at every gain code into 100, 220 and 500 pF, which
+       must settle within 5% of the step in 2 us.
      - spec:ringing, spec:settling_light
    * - S2
      - The start-up figure compares OUT with its own final value, so a part

@@ -565,7 +565,7 @@ def plot_noise(pyplot, curves, marks, path):
 # document
 
 def wrap(text):
-    return textwrap.fill(text, 78)
+    return textwrap.fill(text, 78, break_on_hyphens=False)
 
 
 def heading(title, underline="-"):
@@ -602,8 +602,8 @@ def write_document(output, lines, corners, names, model, model_sweep, sweep, off
         "",
         wrap("With EN high, OUT follows G times IN. The second stage is held low from the start of a supply "
              "ramp, or from EN rising, until about a microsecond after the bias has risen, so that OUT comes "
-             "up with the peak given under Supply, start-up and enable. With EN low, the bias is off and OUT is left on the "
-             "divider, which pulls it to VSS."),
+             "up with the peak given under Supply, start-up and enable. With EN low, the bias is off and OUT "
+             "is left on the divider, which pulls it to VSS."),
         "",
         wrap("RIBA contains no logic, since G1, G0 and EN are static pins decoded by transistors, and no logic "
              "testbench or digital flow applies to it."),

@@ -58,10 +58,10 @@ highest and the phase margin least, and ff_rchigh_m10_1v62 (fast, high, -10 C,
 function rows at three more crossings with the high supply.
 
 The table below holds the specification's rows, each the worst over the five
-corners, from `.ci/run` on a clean clone of commit 7996f0a with an empty HOME
+corners, from `.ci/run` on a clean clone of commit fb9af80 with an empty HOME
 on 2026-12-26. It caught the three planted faults of `signoff/riba.toml` and
-the one of the core, passed its 91 tests and took 27.5 minutes on 8 cores,
-with `make crossings` running beside it (150.5 minutes of user CPU time).
+the one of the core, passed its 92 tests and took 18.6 minutes on 8 cores
+(133.9 minutes of user CPU time).
 Every testbench runs all six leaves extracted with their capacitance. Seven
 configurations ended in SIGNOFF PASS. `signoff/riba.toml` ended in SIGNOFF
 OPEN on one project row listed in `signoff/pending`, the inner-loop margin of
@@ -79,7 +79,7 @@ OPEN on one project row listed in `signoff/pending`, the inner-loop margin of
 | PSRR at 100 kHz (stretch) | 40 dB min | 49.9 dB | ss_rclow_110_1v62 | met |
 | Model unity-gain frequency against the transistors | within 15% | -6.0% | ss_rclow_110_1v62 | met |
 
-At ss_cold, 200 offset samples (`make offset-sigma` on 7996f0a) give a sigma
+At ss_cold, 200 offset samples (`make offset-sigma` on fb9af80) give a sigma
 of 0.973 mV, so the 30 samples' 1.060 mV is their spread. The inner Miller
 loop keeps 21.6 degrees or more at the five corners, at G = 1 and 2 and with
 100 uA drawn from OUT, against the project's 20, and 19.6 degrees at
@@ -89,10 +89,11 @@ margin with the drawn bias and Cycle after a small disturbance at G = 1).
 After a 100 uA load step at 100 pF the ring on N2 falls by 2.88 or more per
 cycle, against 2.6. The 400 mV steps at G = 1 and 2, the load steps and the
 rising 40 mV steps (IN 0.40 to 0.44 V), each simulated with a 0.5 ns maximum
-step, settle at every corner and load. After 15 pC pushed into OUT, or a 40 mV fall of IN, at G = 1
-and 500 pF with IN at 0.2 or 0.4 V, OUT is back at rest within 5 us at every
-corner, where it read 0 mV peak to peak over the rest bench's window, and on
-ten mismatch samples at ss_rclow_110_1v62 (`make rest-mismatch` on 7996f0a).
+step, settle at every corner and load. After 15 pC pushed into OUT, or a
+40 mV fall of IN, at G = 1 and 500 pF with IN at 0.2 or 0.4 V, OUT is back at
+rest within 5 us at every corner, where it read 0 mV peak to peak over the
+rest bench's window, and on ten mismatch samples at ss_rclow_110_1v62
+(`make rest-mismatch` on 7996f0a).
 The N2 clamp of the second stage keeps M13 from staying off there. At the
 crossings of `signoff/riba_crossings.toml` the same run reads 2.71 MHz at
 least, 52.8 degrees at least and a function error of 0.329% at most. Over the
