@@ -20,10 +20,7 @@ VIN SRC 0 pwl(0 0.2 35u 0.2 35.01u 0.4 40u 0.4 40.01u 0.6 45u 0.6 45.01u 0.2
 + 50u 0.2 50.01u 0.4 55u 0.4 55.01u 0.6 60u 0.6 60.01u 0.2
 + 65u 0.2 65.01u 0.4 70u 0.4 70.01u 0.6 75u 0.6 75.01u 0.2
 + 80u 0.2 80.01u 0.4 85u 0.4 85.01u 0.6)
-RIN SRC IN 1k
-XDUT VDD 0 IN G0 G1 EN OUT riba
-RL OUT 0 20k
-CL OUT 0 {cload}
+.include dut.inc
 
 .control
 save v(out) v(src)

@@ -12,9 +12,10 @@ XOUTPUT VDD 0 N1 N2 OUT EN ENB riba_output
 XDECODE VDD 0 G0 G1 EN S0 S1 S2 S3 ENB riba_decode
 XDIVIDER 0 OUT FB S0 S1 S2 S3 riba_divider
 
-* joins between the leaves, as in riba_amp
-CJN1 N1 0 10f
-CJN2 N2 0 8f
+* joins of N1 and N2 between the leaves, as every deck of riba_amp carries them
+.include joins.inc
+CJN1 N1 0 {cjn1}
+CJN2 N2 0 {cjn2}
 
 RL OUT 0 20k
 CL OUT 0 {cload}

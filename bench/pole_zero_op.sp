@@ -15,6 +15,12 @@ RIN SRC IN 1k
 XAMP VDD 0 IN FB OUT EN ENB riba_amp
 XDECODE VDD 0 G0 G1 EN S0 S1 S2 S3 ENB riba_decode
 XDIVIDER 0 OUT FB S0 S1 S2 S3 riba_divider
+
+* joins of N1 and N2 between riba_amp's leaves
+.include joins.inc
+CJN1 xamp.n1 0 {cjn1}
+CJN2 xamp.n2 0 {cjn2}
+
 RL OUT 0 20k
 CL OUT 0 {cload}
 

@@ -14,10 +14,7 @@ REN VDD EN 1k
 RG0 VDD G0 1k
 RG1 VDD G1 1k
 VIN SRC 0 0.4
-RIN SRC IN 1k
-XDUT VDD 0 IN G0 G1 EN OUT riba
-RL OUT 0 20k
-CL OUT 0 {cload}
+.include dut.inc
 
 * carries tramp into the control block
 VRAMP RAMP 0 {tramp}

@@ -406,9 +406,10 @@ from runs of the landed design. Rows named
    * - Q5
      - The joins of N1 and N2 between the leaves entered no run.
      - serious
-     - ``riba_amp`` carries 10 fF on N1 and 8 fF on N2 from the floorplan in
-       the layout notes, and the inner bench carries the same.
-     - every row of signoff/riba.toml; a test of the two netlists
+     - ``bench/joins.inc`` holds 10 fF on N1 and 8 fF on N2 from the
+       floorplan in the layout notes, and every deck of the amplifier hangs
+       them on N1 and N2.
+     - every row of signoff/riba.toml; a test of the decks
    * - U1
      - 15 pC pushed into OUT at G = 1, 500 pF and IN 0.2 V left a 5 MHz
        cycle at ss_rclow_110_1v62.

@@ -269,10 +269,12 @@ capacitors of each block's extracted netlist (``signoff extract`` on commit
 Floorplan of the joins
 ----------------------
 
-Until the top cell is drawn, ``riba_amp`` carries the joins of N1 and N2
-between the drawn blocks as two capacitors. They come from this floorplan,
-with the second and output stages beside the ends of the core's N1 and N2
-trunks::
+Until the top cell is drawn, the joins of N1 and N2 between the drawn blocks
+are two capacitors in ``bench/joins.inc``, which every deck of the amplifier
+hangs on its own path to N1 and N2; ``riba_amp`` holds no ideal element, since
+netgen refuses them in a subcircuit that LVS reads. They come from this
+floorplan, with the second and output stages beside the ends of the core's N1
+and N2 trunks::
 
     +--------------------------------+------------+
     |                                | riba_      |
@@ -288,6 +290,6 @@ N1 runs from the core's trunk to M9's gate (about 60 um) and on to M14's gate
 (about 60 um more), and N2 from Cm2's bar to the drains of the second stage
 (about 40 um) and on to M11's gate (about 60 um). At the core's metal-3 trunk
 density of about 0.08 fF per um, the joins are 10 fF on N1 (about 120 um) and
-8 fF on N2 (about 100 um). ``bench/inner.sp``, which wires the blocks itself
-to cut the loop, carries the same two capacitors, and a test checks that the
-two files agree.
+8 fF on N2 (about 100 um). A test checks that every deck that builds the
+amplifier carries the two, ``bench/inner.sp`` too, which wires the leaves
+itself to cut the loop.

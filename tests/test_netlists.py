@@ -15,20 +15,36 @@ class NetlistRules(unittest.TestCase):
         for path in files:
             self.assertEqual(problems(path), [], path.name)
 
-    def test_inner_bench_carries_the_joins_of_riba_amp(self):
-        # the inner bench wires the leaves itself, so it must load n1 and n2 as riba_amp does
-        def joins(path, ground):
-            found = {}
-            for line in path.read_text().splitlines():
+    def test_every_deck_of_the_amplifier_carries_the_joins(self):
+        # riba_amp holds no wire loads (netgen refuses ideal elements in what LVS reads), so each
+        # deck that builds the amplifier hangs the two of bench/joins.inc on its own path to n1, n2
+        def path_to_amplifier(text):
+            for line in text.splitlines():
                 words = line.split()
-                if len(words) == 4 and words[0].upper().startswith("CJ"):
-                    self.assertEqual(words[2], ground, line)
-                    found[words[1]] = words[3]
-            return found
+                if words and words[0].upper().startswith("X"):
+                    if words[-1] == "riba":
+                        return f"{words[0]}.xamp."
+                    if words[-1] == "riba_amp":
+                        return f"{words[0]}."
+                    if words[-1] == "riba_core":
+                        return ""
+            return None
 
-        amp = joins(ROOT / "circuits" / "riba_amp.spice", "VSS")
-        self.assertEqual(sorted(amp), ["N1", "N2"])
-        self.assertEqual(joins(ROOT / "bench" / "inner.sp", "0"), amp)
+        self.assertIn(".param cjn1=10f cjn2=8f", (ROOT / "bench" / "joins.inc").read_text())
+        amp = (ROOT / "circuits" / "riba_amp.spice").read_text()
+        self.assertFalse([line for line in amp.splitlines() if line[:1].upper() == "C"])
+        checked = []
+        for deck in sorted((ROOT / "bench").glob("*.*")):
+            text = deck.read_text()
+            path = path_to_amplifier(text)
+            if path is None:
+                continue
+            lines = [line.strip().lower() for line in text.splitlines()]
+            self.assertIn(".include joins.inc", lines, deck.name)
+            for node in ("n1", "n2"):
+                self.assertIn(f"cj{node} {path.lower()}{node} 0 {{cj{node}}}", lines, deck.name)
+            checked.append(deck.name)
+        self.assertEqual(checked, ["dut.inc", "inner.sp", "loop.sp", "pole_zero_op.sp"])
 
     def test_missing_junctions_are_found(self):
         found = problems(CASES / "netlist_missing_junctions.spice")

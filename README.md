@@ -30,8 +30,10 @@ section Supply, start-up and enable.
    G1 G0 EN --> riba_decode* --> S0..S3, ENB
 ```
 
-The blocks marked * are drawn. The joins between them are estimates in
-`riba_amp` until the top cell is drawn.
+The blocks marked * are drawn. Until the top cell is drawn, the joins of N1
+and N2 between them are estimates in `bench/joins.inc`, which every deck of
+the amplifier hangs on those two nets; `riba_amp` itself holds no ideal
+element, since netgen refuses them.
 
 ## Pins
 
@@ -130,7 +132,7 @@ top of its trunk. Each block has a configuration of its own
 block extracted, and `signoff/riba.toml` runs every testbench with all six
 extracted. The layout notes (`doc/layout.rst`) give the areas, the matching,
 what the sensitive nets carry after extraction and the floorplan from which
-`riba_amp` takes its estimates of the joins of N1 and N2.
+`bench/joins.inc` takes its estimates of the joins of N1 and N2.
 
 ![Core layout](layout/riba_core.png)
 ![Second stage layout](layout/riba_stage2.png)
@@ -260,7 +262,7 @@ Runs outside CI, each of which writes a page under `doc/`:
 | `circuits/` | one subcircuit a file, and the levels `riba_amp` and `riba` |
 | `layout/` | the Magic script and picture of each drawn block, and their shared procedures |
 | `model/` | the real-number model and its testbenches |
-| `bench/` | ngspice testbenches, one a figure group, and the shared measurements |
+| `bench/` | ngspice testbenches, one a figure group, the shared measurements and the joins' wire loads |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `runs/` | the configurations of the runs outside CI |
 | `scripts/` | the generators of the crossings, operating-point, pole-zero, model sweep and datasheet pages, the model testbench with its block runs, and the model's runner |
